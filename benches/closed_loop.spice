@@ -1,0 +1,16 @@
+* closed loop around the core at mid-scale trim, with a break at n2 for the loop bench
+.param vinject=0 iinject=0
+
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 1u
+vhigh high_source 0 {vdd}
+rhigh high_source high 1k
+rlow low 0 1k
+
+xcore vin 0 vref fbdiv ibias high low low low low low high vout n2 lipreg_erramp
+vbreak n2 n2p dc 0 ac {vinject}
+iinject 0 n2p dc 0 ac {iinject}
+xpass vin 0 vout n2p low high lipreg_pass
+xdiv vout fbdiv 0 lipreg_divider
+xlatch vin 0 n2 low low cmp lipreg_latch
+xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100

@@ -1,0 +1,25 @@
+lipreg step: load step 50 uA to 1 mA and back in 5 us, then a 10 uA kick
+.include ../spice/lipreg_erramp.spice
+.param vdd=1.8
+
+vin vin_source 0 {vdd}
+rin vin_source vin 0.5
+vref vref_source 0 0.6
+rref vref_source vref 1k
+.include closed_loop.spice
+iload vout 0 pwl(0 50u 40u 50u 45u 1m 85u 1m 90u 50u 130u 50u 130.1u 60u 170u 60u)
+
+.control
+save v(vout)
+tran 10n 170u
+meas tran vout_light avg v(vout) from=35u to=40u
+meas tran vout_low min v(vout) from=40u to=85u
+meas tran vout_high max v(vout) from=85u to=130u
+let undershoot_mv = 1000 * (vout_light - vout_low)
+let overshoot_mv = 1000 * (vout_high - vout_light)
+print undershoot_mv overshoot_mv
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vout)
+.endc
+.end

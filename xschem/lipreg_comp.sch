@@ -1,0 +1,120 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LIPREG_COMP} 20 -1100 0 0 0.6 0.6 {}
+T {SWITCH DRIVE} 260 -760 0 0 0.4 0.4 {}
+T {MILLER BRANCH} 700 -760 0 0 0.4 0.4 {}
+T {switch at the N1 end
+open while CAL is high} 700 -360 0 0 0.25 0.25 {}
+T {Rm about 3.5 kOhm
+below 1/(beta gm1)} 1500 -600 0 0 0.25 0.25 {}
+T {Cm 10 pF
+bottom plate on VOUT} 1500 -420 0 0 0.25 0.25 {}
+N 260 -680 520 -680 {}
+N 260 -280 520 -280 {}
+N 400 -580 400 -610 {}
+N 400 -380 400 -350 {}
+N 400 -610 400 -680 {}
+N 400 -350 400 -280 {}
+N 400 -550 400 -480 {}
+N 400 -480 400 -410 {}
+N 360 -580 360 -480 {}
+N 360 -480 360 -380 {}
+N 360 -480 320 -480 {}
+N 400 -480 440 -480 {}
+N 780 -510 780 -550 {}
+N 780 -450 780 -410 {}
+N 1060 -510 1060 -550 {}
+N 1060 -450 1060 -410 {}
+N 780 -480 880 -480 {}
+N 1060 -480 1160 -480 {}
+N 1380 -590 1380 -630 {}
+N 1380 -530 1380 -430 {}
+N 1380 -480 1320 -480 {}
+N 1380 -370 1380 -330 {}
+C {devices/iopin.sym} 120 -1000 0 0 {name=p1 lab=VIN sim_pinnumber=1}
+C {devices/iopin.sym} 120 -960 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/iopin.sym} 120 -920 0 0 {name=p3 lab=VOUT sim_pinnumber=3}
+C {devices/iopin.sym} 120 -880 0 0 {name=p4 lab=N1 sim_pinnumber=4}
+C {devices/ipin.sym} 100 -840 0 0 {name=p5 lab=CAL sim_pinnumber=5}
+C {devices/lab_pin.sym} 260 -680 0 0 {name=l1 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 260 -280 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -580 0 0 {name=CIP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -380 0 0 {name=CIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -480 0 0 {name=l3 sig_type=std_logic lab=CAL}
+C {devices/lab_pin.sym} 440 -480 0 1 {name=l4 sig_type=std_logic lab=CALN}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -480 0 0 {name=SWN
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -480 0 0 {name=SWP
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 -480 0 0 {name=l5 sig_type=std_logic lab=CALN}
+C {devices/lab_pin.sym} 1020 -480 0 0 {name=l6 sig_type=std_logic lab=CAL}
+C {devices/lab_pin.sym} 780 -550 0 1 {name=l7 sig_type=std_logic lab=RM}
+C {devices/lab_pin.sym} 780 -410 0 1 {name=l8 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1060 -550 0 1 {name=l9 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1060 -410 0 1 {name=l10 sig_type=std_logic lab=RM}
+C {devices/lab_pin.sym} 880 -480 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 -480 0 1 {name=l12 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1380 -560 0 0 {name=RM
+L=14
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1360 -560 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 -630 0 1 {name=l14 sig_type=std_logic lab=RM}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -400 0 0 {name=CM model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -480 0 0 {name=l15 sig_type=std_logic lab=RC}
+C {devices/lab_pin.sym} 1380 -330 0 1 {name=l16 sig_type=std_logic lab=VOUT}

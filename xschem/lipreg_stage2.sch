@@ -1,0 +1,186 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LIPREG_STAGE2} 20 -1100 0 0 0.6 0.6 {}
+T {GAIN STAGE} 260 -880 0 0 0.4 0.4 {}
+T {Ib 10 uA into C} 700 -710 0 0 0.25 0.25 {}
+T {M5 on N1 takes part of Ib
+M9 and M10 sink the rest x16 from N2} 300 -120 0 0 0.25 0.25 {}
+T {gate sink falls as N1 rises
+so the stage is non-inverting} 860 -120 0 0 0.25 0.25 {}
+T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
+T {5 uA on N2
+while CAL is high} 1120 -640 0 0 0.25 0.25 {}
+T {SWITCH DRIVE} 1400 -880 0 0 0.4 0.4 {}
+N 260 -800 1640 -800 {}
+N 260 -160 1640 -160 {}
+N 600 -700 600 -730 {}
+N 600 -730 600 -800 {}
+N 420 -260 420 -230 {}
+N 420 -230 420 -160 {}
+N 800 -260 800 -230 {}
+N 800 -230 800 -160 {}
+N 1020 -260 1020 -230 {}
+N 1020 -230 1020 -160 {}
+N 600 -670 600 -480 {}
+N 420 -480 600 -480 {}
+N 600 -480 800 -480 {}
+N 420 -290 420 -480 {}
+N 800 -290 800 -340 {}
+N 800 -340 800 -480 {}
+N 840 -260 900 -260 {}
+N 900 -260 980 -260 {}
+N 900 -260 900 -340 {}
+N 900 -340 800 -340 {}
+N 600 -480 600 -440 {}
+N 1020 -700 1020 -730 {}
+N 1020 -730 1020 -800 {}
+N 1020 -560 1120 -560 {}
+N 1020 -670 1020 -590 {}
+N 1020 -630 980 -630 {}
+N 1020 -530 1020 -420 {}
+N 1020 -420 1020 -290 {}
+N 1020 -420 1080 -420 {}
+N 1520 -580 1520 -610 {}
+N 1520 -380 1520 -350 {}
+N 1520 -610 1520 -800 {}
+N 1520 -350 1520 -160 {}
+N 1520 -550 1520 -480 {}
+N 1520 -480 1520 -410 {}
+N 1480 -580 1480 -480 {}
+N 1480 -480 1480 -380 {}
+N 1480 -480 1440 -480 {}
+N 1520 -480 1560 -480 {}
+C {devices/iopin.sym} 120 -1000 0 0 {name=p1 lab=VIN sim_pinnumber=1}
+C {devices/iopin.sym} 120 -960 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/ipin.sym} 100 -920 0 0 {name=p3 lab=N1 sim_pinnumber=3}
+C {devices/opin.sym} 120 -880 0 0 {name=p4 lab=N2 sim_pinnumber=4}
+C {devices/ipin.sym} 100 -840 0 0 {name=p5 lab=PB sim_pinnumber=5}
+C {devices/ipin.sym} 100 -800 0 0 {name=p6 lab=CAL sim_pinnumber=6}
+C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=IB
+L=4
+W=2
+nf=1
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 560 -700 0 0 {name=l3 sig_type=std_logic lab=PB}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M5
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 1 {name=M9
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M10
+L=0.5
+W=1
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -260 0 0 {name=l4 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 600 -440 0 1 {name=l5 sig_type=std_logic lab=C}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=PU
+L=4
+W=2
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=PS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -700 0 0 {name=l6 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 980 -560 0 0 {name=l7 sig_type=std_logic lab=CALN}
+C {devices/lab_pin.sym} 1120 -560 0 1 {name=l8 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 980 -630 0 0 {name=l9 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 1080 -420 0 1 {name=l10 sig_type=std_logic lab=N2}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -580 0 0 {name=CIP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -380 0 0 {name=CIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1440 -480 0 0 {name=l11 sig_type=std_logic lab=CAL}
+C {devices/lab_pin.sym} 1560 -480 0 1 {name=l12 sig_type=std_logic lab=CALN}

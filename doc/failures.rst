@@ -51,7 +51,12 @@ the drain junctions on GF had clipped the coupled swing of the feedforward
 output. GF is now reset to its bias while CAL is high, and biased through two
 triode NMOS devices (W=0.5 um L=20 um) whose gate sits one diode drop above
 the bias, about 5 MOhm at tt, ss and ff. The iq bench then read 21.1 to
-29.3 uA over 10 samples.
+34.0 uA over 10 samples. The triode pair conducts far more when GF is below
+BF than above it, so the start-up swing of the feedforward output still
+pumped GF up by 0.6 V, and it drained at only about 10 nA. A timer in the
+feedforward leaf now holds the reset for about 9 us after CAL falls (a 1 pF
+MIM charged while CAL is high and drained by 0.1 uA), which covers the rise
+of VOUT. The sign-off run then read 20.9 to 23.3 uA.
 
 Trim MSB out by up to 3 steps
 -----------------------------
@@ -93,7 +98,9 @@ crossing is the inner loop's, near 5.4 MHz. Attempts, each run with
   own pole limits the outer loop at high frequency and helps here.
 - Replica ratio 30: 42.3 degrees at ff_hot.
 
-The row stays pending at 41.1 degrees.
+The row stays pending. The sign-off run of the final leaves reads 40.4 degrees
+there (41.1 degrees with the hand-written reference netlist, whose multi-finger
+devices carried larger drain areas).
 
 res_high_po and nfet_01v8 corners
 ---------------------------------
@@ -118,3 +125,40 @@ Measurement faults found by the script tests
   turning points where the tail has not settled.
 - The small offset between the levels before and after the kick could be read
   as the first lobe. Lobes are counted from VOUT's first move after the kick.
+
+Latch decisions pulled by kickback
+----------------------------------
+
+The first StrongARM took INP directly through 100 kOhm. When the tail turned
+on, the pair's channel charge pulled INP down 290 mV and the capacitor-loaded
+tap only 38 mV, so every decision at plus and minus 2 mV read low
+(benches/latch_check.sp, tt). The pair now evaluates on two equal switched
+0.2 pF holds, so the kick is common mode.
+
+Latch hysteresis from the SR stage
+----------------------------------
+
+With the NAND inputs directly on the latch outputs, their Miller load
+followed the last decision and the latch repeated it at 2 mV of input. Each
+output now drives two inverters ahead of the SR latch, and the hysteresis is
+0.16 mV or less at every corner.
+
+Latch decision depends on the time step
+---------------------------------------
+
+With a fast tail and a 0.5 to 1 ns maximum step, the latch regenerated the
+wrong way at +18 mV. A weaker tail (W=0.5 um L=1 um) makes the decision
+insensitive to the step, and the latch check limits the step to 0.1 ns.
+
+Latch and tap leakage at ff_hot
+-------------------------------
+
+At L=0.15 um the off devices of the latch logic and the tap switch leaked
+0.57 uA at ff, 1.98 V, 85 C with CAL low. L=0.25 um throughout gives 0.14 nA.
+
+Divider tap pole
+----------------
+
+Legs of 600 kOhm at W=1.41 um put the FB pole at 0.77 MHz (divider_check.sp,
+tt). Legs of W=0.69 um at the 1000 um2 minimum give 1.38 MOhm in all and a pole
+at 2.1 MHz.

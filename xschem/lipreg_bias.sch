@@ -5,20 +5,22 @@ V {}
 S {}
 E {}
 T {LIPREG_BIAS} 20 -1100 0 0 0.6 0.6 {}
+T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {ENABLE} 260 -720 0 0 0.4 0.4 {}
 T {enable inverter
 logic size} 260 -40 0 0 0.25 0.25 {}
 T {INPUT} 540 -720 0 0 0.4 0.4 {}
 T {1 uA input diode
-L=4 as in every mirror} 520 -40 0 0 0.25 0.25 {}
+L=4 as in the PB mirrors} 520 -40 0 0 0.25 0.25 {}
 T {S0, S1 hold NB at VSS
 while BIAS_EN is low} 780 -40 0 0 0.25 0.25 {}
 T {PMOS REFERENCE} 1040 -720 0 0 0.4 0.4 {}
 T {N1:P1 1:1, PB reference 1 uA
 S2 holds PB at VIN while off} 1040 -40 0 0 0.25 0.25 {}
 T {TRIM BIAS} 1480 -720 0 0 0.4 0.4 {}
-T {1 uA into 29 units
-trim unit 35 nA} 1480 -40 0 0 0.25 0.25 {}
+T {1 uA into 40 units
+trim unit about 25 nA
+L=8 as the DAC units} 1480 -40 0 0 0.25 0.25 {}
 N 260 -640 1700 -640 {}
 N 260 -80 1700 -80 {}
 N 400 -540 400 -570 {}
@@ -224,10 +226,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -360 0 1 {name=l11 sig_type=std_logic lab=PB}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -180 0 0 {name=D2
-L=4
+L=8
 W=1
 nf=1
-mult=29
+mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -5,9 +5,12 @@ V {}
 S {}
 E {}
 T {LIPREG_PASS} 20 -1100 0 0 0.6 0.6 {}
+T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {SWITCH DRIVE} 260 -880 0 0 0.4 0.4 {}
 T {GATE SWITCH} 700 -880 0 0 0.4 0.4 {}
-T {open while CAL is high} 700 -360 0 0 0.25 0.25 {}
+T {open while CAL is high
+W=4 keeps the switch resistance
+well below that of G} 700 -360 0 0 0.25 0.25 {}
 T {GATE NODE} 1280 -880 0 0 0.4 0.4 {}
 T {PA, PB hold G at VIN while CAL
 is high or BIAS_EN is low} 1300 -500 0 0 0.25 0.25 {}
@@ -16,8 +19,7 @@ G resistance follows the load
 G pole above the inner loop crossover} 1800 -500 0 0 0.25 0.25 {}
 T {pass device
 L=0.15 for a small gate
-W=40 for 2 mA in triode
-at 1.62 V} 2240 -640 0 0 0.25 0.25 {}
+W=80 for 2 mA at ss, 0 C, 1.62 V} 2240 -640 0 0 0.25 0.25 {}
 N 260 -800 2240 -800 {}
 N 260 -280 520 -280 {}
 N 400 -580 400 -610 {}
@@ -98,7 +100,7 @@ C {devices/lab_pin.sym} 320 -480 0 0 {name=l3 sig_type=std_logic lab=CAL}
 C {devices/lab_pin.sym} 440 -480 0 1 {name=l4 sig_type=std_logic lab=CALN}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -480 0 0 {name=SWN
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,7 +114,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -480 0 0 {name=SWP
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +164,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -700 0 0 {name=RD
 L=0.15
-W=1.6
+W=3.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -176,8 +178,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2180 -700 0 0 {name=MP
 L=0.15
-W=40
-nf=10
+W=80
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -5,11 +5,14 @@ V {}
 S {}
 E {}
 T {LIPREG_STAGE1} 20 -1100 0 0 0.6 0.6 {}
-T {tail 4 uA, four reference units} 960 -720 0 0 0.25 0.25 {}
+T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
+T {tail 4 uA in four W=2 reference units
+one W=8 device gives 26 % less
+from the narrow-width effect} 960 -760 0 0 0.25 0.25 {}
 T {pfet_01v8_lvt pair, well on S
 for tail headroom at 1.62 V
-gm1 about 55 uS at 4 uA
-W*L for 3 sigma offset inside 12 mV} 960 -580 0 0 0.25 0.25 {}
+gm1 about 35 uS at 2 uA a side
+W*L for 3 sigma offset inside 12 mV} 960 -620 0 0 0.25 0.25 {}
 T {FB on the diode side, N1 follows FB} 960 -430 0 0 0.25 0.25 {}
 T {L=8 for output resistance
 A1 above 45 dB} 960 -280 0 0 0.25 0.25 {}
@@ -51,9 +54,9 @@ C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=T
 L=4
-W=8
+W=2
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -66,8 +69,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 560 -700 0 0 {name=l3 sig_type=std_logic lab=PB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -540 0 0 {name=M1
 L=2
-W=40
-nf=4
+W=100
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,8 +83,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -540 0 1 {name=M2
 L=2
-W=40
-nf=4
+W=100
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -5,15 +5,20 @@ V {}
 S {}
 E {}
 T {LIPREG_STAGE2} 20 -1100 0 0 0.6 0.6 {}
+T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {GAIN STAGE} 260 -880 0 0 0.4 0.4 {}
 T {Ib 10 uA into C} 700 -710 0 0 0.25 0.25 {}
 T {M5 on N1 takes part of Ib
-M9 and M10 sink the rest x16 from N2} 300 -120 0 0 0.25 0.25 {}
+M9 and M10 sink the rest x14 from N2
+M5 lvt sets N1 about 0.15 V lower
+for drain headroom in the pair} 300 -120 0 0 0.25 0.25 {}
 T {gate sink falls as N1 rises
 so the stage is non-inverting} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
-T {5 uA on N2
-while CAL is high} 1120 -640 0 0 0.25 0.25 {}
+T {56 uA on N2 while CAL is high
+equal to the gate sink at 1 mA
+so the calibration trips
+at the operating point} 1120 -650 0 0 0.25 0.25 {}
 T {SWITCH DRIVE} 1400 -880 0 0 0.4 0.4 {}
 N 260 -800 1640 -800 {}
 N 260 -160 1640 -160 {}
@@ -77,7 +82,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 -700 0 0 {name=l3 sig_type=std_logic lab=PB}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -260 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -260 0 0 {name=M5
 L=2
 W=2
 nf=1
@@ -88,7 +93,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 1 {name=M9
@@ -109,7 +114,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M10
 L=0.5
 W=1
 nf=1
-mult=16
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -125,7 +130,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=PU
 L=4
 W=2
 nf=1
-mult=5
+mult=56
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -28,8 +28,9 @@ for fet in FETS:
     SYMBOL_TEXT[fet] = FET_TEXT
     BODY[fet] = (-20, -30, 20, 30)
 
-# The kit's diffusion formulas, with nrd and nrs at the model's 0.14 / W
-# rather than the symbol's 0.29 / W.
+# The kit's diffusion formulas. nrd and nrs take the combined models' own default
+# (0.14 / W) instead of the symbol's 0.29 / W, so the sheets simulate like the netlists
+# that leave them out.
 MOS_GEOMETRY = '''ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test clean
+.PHONY: all sim checks test clean
 all: netlists
 
 include xschem/Makefile.inc
@@ -14,6 +14,13 @@ netlists: xschem ctrl-vvp
 # Whole circuit at the typical corner, 1 mA
 sim: netlists
 	$(SIGNOFF) sim signoff/lipreg.toml startup --corner tt --samples 0 --at iload=1m
+
+# Block checks at tt, outside sign-off: latch decisions, divider ratio and pole,
+# controller in d_cosim against a comparator of known offset
+checks: netlists
+	@mkdir -p build/checks
+	for deck in latch_check divider_check cosim_ctrl; do \
+	  ngspice -b benches/$$deck.sp > build/checks/$$deck.log 2>&1 || exit 1; grep ' = ' build/checks/$$deck.log; done
 
 test: netlists
 	$(PYTHON) -m pytest tests -q

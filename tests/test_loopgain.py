@@ -1,28 +1,15 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "loopgain.py"
-CASES = ROOT / "tests" / "cases"
+from scriptrun import CASES, damaged, figures, refused, run_script
+
 FREQUENCY = np.logspace(0, 9, 181)  # ac dec 20 1 1g
 
 
 def run(*args, env=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return run_script("loopgain.py", *args, env=env)
 
 
 def injections(loop, ratio):
@@ -172,9 +159,7 @@ def test_positive_feedback_fails(tmp_path):
 # BROKEN INPUT
 
 def corrupt(tmp_path, edit):
-    lines = (CASES / "loop_threepole.txt").read_text().splitlines()
-    path = tmp_path / "loop.txt"
-    path.write_text("\n".join(edit(lines)) + "\n")
+    path = damaged(tmp_path, "loop_threepole.txt", "loop.txt", edit)
     return run(path)
 
 
@@ -189,10 +174,7 @@ def corrupt(tmp_path, edit):
     (lambda lines: [], "empty"),
 ])
 def test_broken_input_fails(tmp_path, edit, message):
-    result = corrupt(tmp_path, edit)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert result.stdout == ""
+    assert refused(corrupt(tmp_path, edit), message)
 
 
 def test_missing_file_fails(tmp_path):

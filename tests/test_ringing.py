@@ -1,30 +1,17 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "ringing.py"
-CASES = ROOT / "tests" / "cases"
+from scriptrun import CASES, damaged, figures, refused, run_script
+
 KICK, END = 10e-6, 30e-6
 TIME = np.linspace(0, END, 15001)
 OMEGA = 2 * math.pi * 1e6
 
 
 def run(*args, env=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return run_script("ringing.py", *args, env=env)
 
 
 def write(path, deviation, time=TIME):
@@ -124,9 +111,7 @@ def test_flat_record_fails(tmp_path):
 # BROKEN INPUT
 
 def corrupt(tmp_path, edit):
-    lines = (CASES / "kick_rlc.txt").read_text().splitlines()
-    path = tmp_path / "step.txt"
-    path.write_text("\n".join(edit(lines)) + "\n")
+    path = damaged(tmp_path, "kick_rlc.txt", "step.txt", edit)
     return run(path, "--kick", "2u", "--end", "10u")
 
 
@@ -139,10 +124,7 @@ def corrupt(tmp_path, edit):
     (lambda lines: lines[:1], "too short"),
 ])
 def test_broken_input_fails(tmp_path, edit, message):
-    result = corrupt(tmp_path, edit)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert result.stdout == ""
+    assert refused(corrupt(tmp_path, edit), message)
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,28 +1,15 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "settle.py"
-CASES = ROOT / "tests" / "cases"
+from scriptrun import CASES, damaged, figures, refused, run_script
+
 TIME = np.linspace(0, 40e-6, 4001)
 
 
 def run(*args, env=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return run_script("settle.py", *args, env=env)
 
 
 def edge(time, at, high=1.8, rise=10e-9):
@@ -131,9 +118,7 @@ def test_no_enable_edge_fails(tmp_path):
 # BROKEN INPUT
 
 def corrupt(tmp_path, edit):
-    lines = (CASES / "startup_rc.txt").read_text().splitlines()
-    path = tmp_path / "startup.txt"
-    path.write_text("\n".join(edit(lines)) + "\n")
+    path = damaged(tmp_path, "startup_rc.txt", "startup.txt", edit)
     return run(path)
 
 
@@ -148,10 +133,7 @@ def corrupt(tmp_path, edit):
     (lambda lines: lines[:100] + [""] + lines[100:], "fields"),
 ])
 def test_broken_input_fails(tmp_path, edit, message):
-    result = corrupt(tmp_path, edit)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert result.stdout == ""
+    assert refused(corrupt(tmp_path, edit), message)
 
 
 def test_missing_file_fails(tmp_path):

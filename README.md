@@ -61,7 +61,7 @@ make          # xschem netlists of every leaf and the controller's d_cosim image
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time.
+`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off.
 
 ## Tools
 

@@ -9,54 +9,59 @@ Light-load oscillation of the Miller loop
 
 The first closed loop (pass device W=200 um, gate replica ratio 50, second
 stage with M10:M9 of 16 and M5 W=2 L=1) rang at about 800 kHz with 8 mV peak
-to peak at 50 uA and never settled (transient load step, plain ngspice). The
-return ratio at the n2 break gave 10.6 degrees at 50 uA. The gate pole sat
-below the inner loop's crossover, which is design review finding 1 in
-practice. We cut the pass device to W=80 um, halved the replica ratio to 25
-and lowered the second stage's transconductance, which gave 69 degrees at
-50 uA.
+to peak at 50 uA and never settled (a 50 uA to 1 mA load step of the draft
+netlist in plain ngspice at tt, outside the repository). The return ratio at
+the n2 break gave 10.6 degrees at 50 uA. The gate pole sat below the inner
+loop's crossover, which is design review finding 1 in practice. We cut the
+pass device to W=80 um, halved the replica ratio to 25 and lowered the second
+stage's transconductance, which gave 69 degrees at 50 uA (`signoff sim
+signoff/lipreg.toml loop`, tt) and 67.8 degrees in the sign-off run of the
+final leaves.
 
 Wrong sign of the current-injection ratio
 -----------------------------------------
 
-Our first double-injection deck took Ti as +i(vbreak)/(1+i(vbreak)), and the
-combined return ratio looked unstable at every load. A toy loop of known
-return ratio (a transconductor into two resistors) showed the sign, and the
-loop bench now uses Ti = -i(vbreak)/(1+i(vbreak)) with the current injected
-on the pass device's side.
+Our first double-injection deck (plain ngspice, draft netlist) took Ti as
++i(vbreak)/(1+i(vbreak)), and the combined return ratio looked unstable at
+every load. A toy loop of known return ratio (a transconductor into two
+resistors) showed the sign, and the loop bench now uses Ti =
+-i(vbreak)/(1+i(vbreak)) with the current injected on the pass device's side.
 
 Tail current 26 % low
 ---------------------
 
 The first-stage tail, one W=8 um device mirrored from a W=2 um diode, gave
-2.95 uA instead of 4 uA, because the threshold of sky130's narrow devices
-moves with width. Every mirror now repeats a W=2 um L=4 um unit.
+2.95 uA instead of 4 uA in a closed-loop operating point of the draft netlist
+at tt (plain ngspice), because the threshold of sky130's narrow devices moves
+with width. Every mirror now repeats a W=2 um L=4 um unit.
 
 First-stage gain of 36 dB
 -------------------------
 
 With a standard-threshold M5, n1 sat at 0.78 to 0.87 V and left 0.25 V across
-the pair's output device, whose output resistance then fell to 1.9 MOhm.
-Load regulation was 6 mV from 50 uA to 2 mA. An nfet_01v8_lvt for M5 moved n1
-to 0.56 to 0.74 V, and the pair went to L=2 um.
+the pair's output device, whose output resistance then fell to 1.9 MOhm. Load
+regulation was 6 mV from 50 uA to 2 mA (closed-loop operating points of the
+draft netlist at tt, plain ngspice). An nfet_01v8_lvt for M5 moved n1 to 0.56
+to 0.74 V, and the pair went to L=2 um.
 
 Feedforward sink of up to 320 uA at no load
 -------------------------------------------
 
-In 4 to 5 of 10 mismatch samples the iq bench read 150 to 320 uA. The gmf gate
-(GF) was biased only through back-to-back diode-connected PMOS devices, whose
-resistance exceeds that of the junction leakage on GF. In the op point GF sat
-at 0.21 V with the sink off, and after start-up it sat near 1.06 V, because
-the drain junctions on GF had clipped the coupled swing of the feedforward
-output. GF is now reset to its bias while CAL is high, and biased through two
-triode NMOS devices (W=0.5 um L=20 um) whose gate sits one diode drop above
-the bias, about 5 MOhm at tt, ss and ff. The iq bench then read 21.1 to
-34.0 uA over 10 samples. The triode pair conducts far more when GF is below
-BF than above it, so the start-up swing of the feedforward output still
-pumped GF up by 0.6 V, and it drained at only about 10 nA. A timer in the
-feedforward leaf now holds the reset for about 9 us after CAL falls (a 1 pF
-MIM charged while CAL is high and drained by 0.1 uA), which covers the rise
-of VOUT. The sign-off run then read 20.9 to 23.3 uA.
+In 4 to 5 of 10 mismatch samples the iq bench read 150 to 320 uA (`signoff sim
+signoff/lipreg.toml iq --corner tt`). The gmf gate (GF) was biased only
+through back-to-back diode-connected PMOS devices, whose resistance exceeds
+that of the junction leakage on GF. In the op point GF sat at 0.21 V with the
+sink off, and after start-up it sat near 1.06 V, because the drain junctions
+on GF had clipped the coupled swing of the feedforward output. GF is now reset
+to its bias while CAL is high, and biased through two triode NMOS devices
+(W=0.5 um L=20 um) whose gate sits one diode drop above the bias, about 5 MOhm
+at tt, ss and ff. The iq bench then read 21.1 to 34.0 uA over 10 samples. The
+triode pair conducts far more when GF is below BF than above it, so the start-
+up swing of the feedforward output still pumped GF up by 0.6 V, and it drained
+at only about 10 nA. A timer in the feedforward leaf now holds the reset for
+about 9 us after CAL falls (a 1 pF MIM charged while CAL is high and drained
+by 0.1 uA), which covers the rise of VOUT. The sign-off run then read 20.9 to
+23.3 uA.
 
 Trim MSB out by up to 3 steps
 -----------------------------
@@ -69,18 +74,19 @@ now written out one by one, W=1 um L=8 um.
 Calibration about one step low
 ------------------------------
 
-The calibrated output sat 1.8 to 4.8 mV low. In calibration the second stage
-trips where the gate sink equals the calibration pull-up, which was 5 uA,
-while the sink is 56 uA at 1 mA. The two states differ in n1 by about 70 mV,
-which over a first-stage gain near 75 is one trim step at the output. The
-pull-up is now 56 uA, drawn only while CAL is high.
+The calibrated output sat 1.8 to 4.8 mV low (`signoff sim signoff/lipreg.toml
+trim --corner tt`, 10 samples). In calibration the second stage trips where
+the gate sink equals the calibration pull-up, which was 5 uA, while the sink
+is 56 uA at 1 mA. The two states differ in n1 by about 70 mV, which over a
+first-stage gain near 75 is one trim step at the output. The pull-up is now 56
+uA, drawn only while CAL is high.
 
 No drive for 2 mA at ss_cold
 ----------------------------
 
-With the pass device at W=40 um, VOUT fell to 1.157 V at 2 mA, ss, 0 C, 1.62 V,
-with the gate at 0.20 V and n2 at the second stage's floor. W=80 um holds the
-output.
+With the pass device at W=40 um, VOUT fell to 1.157 V at 2 mA, ss, 0 C, 1.62 V
+(`signoff sim signoff/lipreg.toml startup`), with the gate at 0.20 V and n2 at
+the second stage's floor. W=80 um holds the output.
 
 Phase margin at ff_hot and 50 uA (open)
 ---------------------------------------
@@ -106,7 +112,8 @@ res_high_po and nfet_01v8 corners
 ---------------------------------
 
 An nfet_01v8 of W=0.42 um and L=20 um has no model bin at the ss corner, and
-the operating point turned to NaN. The bias resistor devices use W=0.5 um.
+the operating point turned to NaN (`signoff sim signoff/lipreg.toml psrr` at
+ss_cold, and a one-device deck at ss). The bias resistor devices use W=0.5 um.
 
 Controller never reset in d_cosim
 ---------------------------------
@@ -162,3 +169,20 @@ Divider tap pole
 Legs of 600 kOhm at W=1.41 um put the FB pole at 0.77 MHz (divider_check.sp,
 tt). Legs of W=0.69 um at the 1000 um2 minimum give 1.38 MOhm in all and a pole
 at 2.1 MHz.
+
+Drain resistance of the drawn leaves
+------------------------------------
+
+With the kit symbols' default nrd and nrs of 0.29/W, n2 sat 12.5 mV away
+from the hand-written reference netlist at 1 mA and the unity-gain frequency
+moved by 0.6 % (closed-loop operating point at tt, plain ngspice). The
+reference took the models' own default, 0.14/W. The drawing script writes
+0.14/W, and the two netlists then agree to four digits.
+
+Comparator stand-in of the controller check
+-------------------------------------------
+
+In benches/cosim_ctrl.sp, a stand-in comparator that is high below code 9
+ended the search at 8, because the search keeps the largest code for which
+CMP is still high. The stand-in's threshold is now half a step past the
+target (9.5), and the search ends at 9 (`make checks`).

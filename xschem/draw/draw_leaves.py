@@ -55,6 +55,19 @@ def mirror(s, x_left, x_right, y, W, L, vss_y, drain_left, drain_right, output_y
     return m3, m4, (drain_left[0], output_y), (drain_right[0], output_y)
 
 
+def differential(s, tail_units, pair_size, mirror_size, vin_y, vss_y):
+    """Tail from PB, LVT pair with FB on the diode side, NMOS mirror. Returns the diode and output nodes."""
+    t = s.mos(PMOS, 'T', 580, -700, 2, 4, mult=tail_units)
+    tie(s, t)
+    vertical(s, t['S'], vin_y)
+    s.label(t['G'], 'PB', 'L')
+    m1, m2 = pair(s, PLVT, 400, 800, -540, *pair_size, -620, t)
+    s.label(m1['G'], 'FB', 'L')
+    s.label(m2['G'], 'VREF', 'R')
+    _, _, diode_node, output = mirror(s, 440, 760, -260, *mirror_size, vss_y, m1['D'], m2['D'], -420)
+    return diode_node, output
+
+
 def drive(s, vin_y, vss_y, head=-760):
     s.note(260, head, 'SWITCH DRIVE', 0.4)
     inverter(s, 'CI', 380, -580, -380, vin_y, vss_y, 'CAL', 'CALN')
@@ -139,14 +152,7 @@ def stage1():
     rail(s, 260, 900, vin_y, 'VIN')
     rail(s, 260, 900, vss_y, 'VSS')
 
-    t = s.mos(PMOS, 'T', 580, -700, 2, 4, mult=4)
-    tie(s, t)
-    vertical(s, t['S'], vin_y)
-    s.label(t['G'], 'PB', 'L')
-    m1, m2 = pair(s, PLVT, 400, 800, -540, 100, 2, 10, -620, t)
-    s.label(m1['G'], 'FB', 'L')
-    s.label(m2['G'], 'VREF', 'R')
-    m3, m4, nd, n1 = mirror(s, 440, 760, -260, 4, 8, vss_y, m1['D'], m2['D'], -420)
+    nd, n1 = differential(s, 4, (100, 2, 10), (4, 8), vin_y, vss_y)
     stub(s, nd, 'ND', dx=-60)
     stub(s, n1, 'N1', dx=60)
 
@@ -289,15 +295,8 @@ def ffwd():
     rail(s, 260, 3340, vss_y, 'VSS')
 
     s.note(260, -880, 'AV* AMPLIFIER', 0.4)
-    t = s.mos(PMOS, 'T', 580, -700, 2, 4, mult=2)
-    tie(s, t)
-    vertical(s, t['S'], vin_y)
-    s.label(t['G'], 'PB', 'L')
+    fd, fo = differential(s, 2, (10, 1, 2), (1, 0.5), vin_y, vss_y)
     s.note(720, -710, 'tail 2 uA')
-    m1, m2 = pair(s, PLVT, 400, 800, -540, 10, 1, 2, -620, t)
-    s.label(m1['G'], 'FB', 'L')
-    s.label(m2['G'], 'VREF', 'R')
-    m3, m4, fd, fo = mirror(s, 440, 760, -260, 1, 0.5, vss_y, m1['D'], m2['D'], -420)
     stub(s, fd, 'FD', dx=-60)
     s.note(300, -120, 'Av* 20 to 40 at FO')
 

@@ -31,8 +31,10 @@ tran 20n 90u
 meas tran done_at when v(done)=0.9 rise=1
 meas tran supply_current avg i(vin) from=80u to=90u
 meas tran ripple pp v(vout) from=80u to=90u
+* done_at is used again here, so a run whose calibration never ends is void.
+let done_us = 1e6 * done_at
 let iq_ua = -1e6 * supply_current
 let vout_ripple_mv = 1000 * ripple
-print iq_ua vout_ripple_mv
+print done_us iq_ua vout_ripple_mv
 .endc
 .end

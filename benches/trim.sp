@@ -49,6 +49,9 @@ let vout_err_pre_mv = 1000 * (vout_pre - 1.2)
 let vout_err_mv = 1000 * (vout_post - 1.2)
 let code_implied = 16 - vout_err_pre_mv / step_mv
 let supply_ua = -1e6 * supply_current
-print code code_implied vout_err_pre_mv vout_err_mv supply_ua
+* Both done times are used again here, so a run whose enables never close is void.
+let done_keep_us = 1e6 * done_keep
+let done_cal_us = 1e6 * done_cal
+print code code_implied vout_err_pre_mv vout_err_mv supply_ua done_keep_us done_cal_us
 .endc
 .end

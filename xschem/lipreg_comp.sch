@@ -5,13 +5,16 @@ V {}
 S {}
 E {}
 T {LIPREG_COMP} 20 -1100 0 0 0.6 0.6 {}
-T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {SWITCH DRIVE} 260 -760 0 0 0.4 0.4 {}
 T {MILLER BRANCH} 700 -760 0 0 0.4 0.4 {}
 T {switch at the N1 end
 open while CAL is high} 700 -360 0 0 0.25 0.25 {}
 T {Rm about 3.5 kOhm
 below 1/(beta gm1)} 1500 -600 0 0 0.25 0.25 {}
+T {RM HOLD} 1700 -760 0 0 0.4 0.4 {}
+T {holds RM at VREF while CAL is high,
+so VOUT cannot pull it below VSS
+and the open switch cannot leak from N1} 1700 -360 0 0 0.25 0.25 {}
 T {Cm 10 pF
 bottom plate on VOUT} 1500 -420 0 0 0.25 0.25 {}
 N 260 -680 520 -680 {}
@@ -36,11 +39,15 @@ N 1380 -590 1380 -630 {}
 N 1380 -530 1380 -430 {}
 N 1380 -480 1320 -480 {}
 N 1380 -370 1380 -330 {}
+N 1780 -510 1780 -550 {}
+N 1780 -450 1780 -410 {}
+N 1780 -480 1880 -480 {}
 C {devices/iopin.sym} 120 -1000 0 0 {name=p1 lab=VIN sim_pinnumber=1}
 C {devices/iopin.sym} 120 -960 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/iopin.sym} 120 -920 0 0 {name=p3 lab=VOUT sim_pinnumber=3}
 C {devices/iopin.sym} 120 -880 0 0 {name=p4 lab=N1 sim_pinnumber=4}
 C {devices/ipin.sym} 100 -840 0 0 {name=p5 lab=CAL sim_pinnumber=5}
+C {devices/ipin.sym} 100 -800 0 0 {name=p6 lab=VREF sim_pinnumber=6}
 C {devices/lab_pin.sym} 260 -680 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -280 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -580 0 0 {name=CIP
@@ -119,3 +126,21 @@ C {devices/lab_pin.sym} 1380 -630 0 1 {name=l14 sig_type=std_logic lab=RM}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -400 0 0 {name=CM model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -480 0 0 {name=l15 sig_type=std_logic lab=RC}
 C {devices/lab_pin.sym} 1380 -330 0 1 {name=l16 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -480 0 0 {name=HOLD
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 -480 0 0 {name=l17 sig_type=std_logic lab=CAL}
+C {devices/lab_pin.sym} 1780 -550 0 1 {name=l18 sig_type=std_logic lab=RM}
+C {devices/lab_pin.sym} 1780 -410 0 1 {name=l19 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1880 -480 0 1 {name=l20 sig_type=std_logic lab=VSS}

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim checks test clean
+.PHONY: all sim checks crossings test clean
 all: netlists
 
 include xschem/Makefile.inc
@@ -21,6 +21,20 @@ checks: netlists
 	@mkdir -p build/checks
 	for deck in latch_check divider_check cosim_ctrl; do \
 	  ngspice -b benches/$$deck.sp > build/checks/$$deck.log 2>&1 || exit 1; grep ' = ' build/checks/$$deck.log; done
+
+# Shortest bench of each block at the crossings of the ranges, outside sign-off.
+# The table in doc/crossings.rst is copied from build/crossings/*.log.
+CROSSING_CORNERS := tt ss_cold ff_hot ff_hot_lowvin ss_cold_lowrc ff_hot_highrc
+CROSSING_BENCHES := tail trim_span loop psrr step startup
+crossings: netlists
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim sim/crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	    head -n 3 build/crossings/$$bench.$$corner.log; done; done
+	$(SIGNOFF) sim sim/crossings.toml psrr --corner ss_cold --at iload=2m > build/crossings/psrr.ss_cold_2m.log 2>&1
+	head -n 1 build/crossings/psrr.ss_cold_2m.log
 
 test: netlists
 	$(PYTHON) -m pytest tests -q

@@ -24,9 +24,9 @@ xcode31 vin vref ibias31 high high high high high high vout31 span_loop
 
 .control
 op
-let mid = (v(vout15) + v(vout16)) / 2
-let up_mv = 1000 * (v(vout31) - mid) / 2
-let down_mv = 1000 * (mid - v(vout0)) / 2
+* Mid-scale is code 16, the reset code. The divider halves VOUT at the input.
+let up_mv = 1000 * (v(vout31) - v(vout16)) / 2
+let down_mv = 1000 * (v(vout16) - v(vout0)) / 2
 let step_mv = 1000 * (v(vout16) - v(vout15))
 let span_mv = min(up_mv, down_mv)
 .endc

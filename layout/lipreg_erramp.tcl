@@ -1,0 +1,555 @@
+# Error amplifier core of lipreg-autotrim, drawn with the kit's device generators.
+#
+# Devices sit in horizontal bands. Every terminal rises on its own metal-2 strap
+# (metal 4 for MIM plates) into the channel above its band, where each net has
+# one metal-3 track. Nets that reach more than one band, and the ports, run on
+# metal-4 columns of the spine on the left.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lipreg_erramp.tcl
+
+# DEVICES
+# name  kind  W  L  nf  count  terminals (MOS: D G S B, MIM: top bottom, resistor: A B body)
+# W of one finger and L in um (MIM: W x L); nf fingers in each of count instances.
+set devices {
+    bias    XI1P  pfet  0.84 0.15  1  1  {EN_N BIAS_EN VIN VIN}
+    bias    XI1N  nfet  0.42 0.15  1  1  {EN_N BIAS_EN VSS VSS}
+    bias    XD0   nfet  2    4     1  1  {IBIAS IBIAS VSS VSS}
+    bias    XS0   nfet  1    0.15  1  1  {IBIAS BIAS_EN NB VSS}
+    bias    XS1   nfet  1    0.15  1  1  {NB EN_N VSS VSS}
+    bias    XN1   nfet  2    4     1  1  {PB NB VSS VSS}
+    bias    XP1   pfet  2    4     1  1  {PB PB VIN VIN}
+    bias    XS2   pfet  1    0.15  1  1  {PB BIAS_EN VIN VIN}
+    bias    XP2   pfet  2    4     1  1  {NTRIM PB VIN VIN}
+    bias    XD2   nfet  1    8    10  4  {NTRIM NTRIM VSS VSS}
+
+    calsw   XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
+    calsw   XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
+    calsw   XS1N  nfet  1    0.15  1  1  {FBDIV CALN FB VSS}
+    calsw   XS1P  pfet  1    0.15  1  1  {FBDIV CAL FB VIN}
+    calsw   XS2N  nfet  1    0.15  1  1  {VREF CAL FB VSS}
+    calsw   XS2P  pfet  1    0.15  1  1  {VREF CALN FB VIN}
+
+    stage1  XT    pfet  2    4     4  1  {S PB VIN VIN}
+    stage1  XM1   plvt  10   2     1 10  {ND FB S S}
+    stage1  XM2   plvt  10   2     1 10  {N1 VREF S S}
+    stage1  XM3   nfet  2    8     1  2  {ND ND VSS VSS}
+    stage1  XM4   nfet  2    8     1  2  {N1 ND VSS VSS}
+
+    trimdac XI0P  pfet  0.84 0.15  1  1  {T0N T0 VIN VIN}
+    trimdac XI0N  nfet  0.42 0.15  1  1  {T0N T0 VSS VSS}
+    trimdac XI1P  pfet  0.84 0.15  1  1  {T1N T1 VIN VIN}
+    trimdac XI1N  nfet  0.42 0.15  1  1  {T1N T1 VSS VSS}
+    trimdac XI2P  pfet  0.84 0.15  1  1  {T2N T2 VIN VIN}
+    trimdac XI2N  nfet  0.42 0.15  1  1  {T2N T2 VSS VSS}
+    trimdac XI3P  pfet  0.84 0.15  1  1  {T3N T3 VIN VIN}
+    trimdac XI3N  nfet  0.42 0.15  1  1  {T3N T3 VSS VSS}
+    trimdac XI4P  pfet  0.84 0.15  1  1  {T4N T4 VIN VIN}
+    trimdac XI4N  nfet  0.42 0.15  1  1  {T4N T4 VSS VSS}
+    trimdac XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
+    trimdac XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
+    trimdac XA0   nfet  0.5  0.5   1  1  {N1 T0 U0 VSS}
+    trimdac XB0   nfet  0.5  0.5   1  1  {ND T0N U0 VSS}
+    trimdac XA1   nfet  0.5  0.5   1  1  {N1 T1 U1 VSS}
+    trimdac XB1   nfet  0.5  0.5   1  1  {ND T1N U1 VSS}
+    trimdac XA2   nfet  0.5  0.5   1  1  {N1 T2 U2 VSS}
+    trimdac XB2   nfet  0.5  0.5   1  1  {ND T2N U2 VSS}
+    trimdac XA3   nfet  1    0.5   1  1  {N1 T3 U3 VSS}
+    trimdac XB3   nfet  1    0.5   1  1  {ND T3N U3 VSS}
+    trimdac XA4   nfet  1    0.5   1  1  {N1 T4 U4 VSS}
+    trimdac XB4   nfet  1    0.5   1  1  {ND T4N U4 VSS}
+    trimdac XAH   nfet  0.5  0.5   1  1  {ND CAL UH VSS}
+    trimdac XBH   nfet  0.5  0.5   1  1  {VIN CALN UH VSS}
+    trimdac XU    nfet  1    8     1  1  {- NTRIM VSS VSS}
+
+    stage2  XIB   pfet  2    4    10  1  {C PB VIN VIN}
+    stage2  XM5   nlvt  2    2     1  1  {C N1 VSS VSS}
+    stage2  XM9   nfet  1    0.5   1  1  {C C VSS VSS}
+    stage2  XM10  nfet  1    0.5  14  1  {N2 C VSS VSS}
+    stage2  XPU   pfet  2    4    14  4  {P PB VIN VIN}
+    stage2  XPS   pfet  1    0.15  1  1  {N2 CALN P VIN}
+    stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
+    stage2  XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
+
+    ffwd    XT    pfet  2    4     2  1  {S PB VIN VIN}
+    ffwd    XM1   plvt  5    1     2  1  {FD FB S S}
+    ffwd    XM2   plvt  5    1     2  1  {FO VREF S S}
+    ffwd    XM3   nfet  1    0.5   1  1  {FD FD VSS VSS}
+    ffwd    XM4   nfet  1    0.5   1  1  {FO FD VSS VSS}
+    ffwd    XCC   mim   20   20    1  1  {GF FO}
+    ffwd    XMF   nfet  5    1     2  1  {VOUT GF VSS VSS}
+    ffwd    XBR2  nfet  0.5  20    1  1  {GF BG RB VSS}
+    ffwd    XBR3  nfet  0.5  20    1  1  {RB BG BF VSS}
+    ffwd    XRS   nfet  0.5  0.15  1  1  {GF HOLD BF VSS}
+    ffwd    XBR   pfet  2    4     1  1  {BG PB VIN VIN}
+    ffwd    XBA   nfet  2    1     1  1  {BG BG BF VSS}
+    ffwd    XBD   nfet  5    1     1  1  {BF BF VSS VSS}
+    ffwd    XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
+    ffwd    XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
+    ffwd    XHC   pfet  1    0.5   1  1  {H CALN VIN VIN}
+    ffwd    XHS   nfet  1    2     1  1  {H BF VSS VSS}
+    ffwd    XCH   mim   22.4 22.4  1  1  {H VSS}
+    ffwd    XH1P  pfet  0.84 0.15  1  1  {HN H VIN VIN}
+    ffwd    XH1N  nfet  0.42 0.15  1  1  {HN H VSS VSS}
+    ffwd    XH2P  pfet  0.84 0.15  1  1  {HOLD HN VIN VIN}
+    ffwd    XH2N  nfet  0.42 0.15  1  1  {HOLD HN VSS VSS}
+
+    comp    XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
+    comp    XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
+    comp    XSWN  nfet  1    0.15  1  1  {RM CALN N1 VSS}
+    comp    XSWP  pfet  1    0.15  1  1  {RM CAL N1 VIN}
+    comp    XRM   rpo   1.41 14    1  1  {RC RM VSS}
+    comp    XCM   mim   25   25    1  8  {RC VOUT}
+    comp    XHOLD nfet  1    0.5   1  1  {RM CAL VREF VSS}
+}
+
+# Leaf ports on the core's nets, from spice/lipreg_erramp.spice
+set portmap {
+    bias    {VIN VIN VSS VSS IBIAS IBIAS BIAS_EN BIAS_EN PB PB NB NB NTRIM NTRIM}
+    calsw   {VIN VIN VSS VSS FBDIV FBDIV VREF VREF FB FB CAL CAL}
+    stage1  {VIN VIN VSS VSS VREF VREF FB FB N1 N1 ND ND PB PB}
+    trimdac {VIN VIN VSS VSS ND ND N1 N1 NTRIM NTRIM T0 T0 T1 T1 T2 T2 T3 T3 T4 T4 CAL CAL}
+    stage2  {VIN VIN VSS VSS N1 N1 N2 N2 PB PB CAL CAL}
+    ffwd    {VIN VIN VSS VSS VREF VREF FB FB VOUT VOUT PB PB CAL CAL}
+    comp    {VIN VIN VSS VSS VOUT VOUT N1 N1 CAL CAL VREF VREF}
+}
+set ports {VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2}
+
+set generator {
+    nfet sky130_fd_pr__nfet_01v8  nlvt sky130_fd_pr__nfet_01v8_lvt
+    pfet sky130_fd_pr__pfet_01v8  plvt sky130_fd_pr__pfet_01v8_lvt
+    mim  sky130_fd_pr__cap_mim_m3_1  rpo sky130_fd_pr__res_high_po_1p41
+}
+
+# PITCHES (um)
+set gap       1.5    ;# between guarded devices, more than the n-well spacing
+set unit_gap  1.0    ;# between unguarded units of an array
+set track     0.8    ;# metal-3 tracks in a channel
+set column    1.0    ;# metal-4 columns of the spine
+
+# DRAWING
+proc ongrid {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    paint $layer
+}
+
+# Cut with its metals stretched along y, so that cuts on neighbouring
+# stripes 0.44 um apart keep their metal spacing.
+proc via1 {x y} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    rect m2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+}
+
+proc via2 {x y} {
+    box values [ongrid [expr {$x-0.14}]]um [ongrid [expr {$y-0.14}]]um [ongrid [expr {$x+0.14}]]um [ongrid [expr {$y+0.14}]]um
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [ongrid [expr {$x-0.16}]]um [ongrid [expr {$y-0.16}]]um [ongrid [expr {$x+0.16}]]um [ongrid [expr {$y+0.16}]]um
+    sky130::via3_draw
+}
+
+proc mcon {x y} {
+    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    rect m1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
+}
+
+# BANDS
+# Each band records the straps that rise into its channel as {net x y layer}.
+set band_y 0.0
+set cursor 0.0
+set straps {}
+set band_top 0.0
+set unit_count 0
+array set channels {}   ;# net -> list of track heights in every band
+
+proc band {} {
+    global cursor straps band_top band_y
+    set cursor 0.0
+    set straps {}
+    set band_top $band_y
+}
+
+proc strap {net x y {layer m2}} {
+    global straps
+    lappend straps [list $net $x $y $layer]
+}
+
+proc grow_top {y} {
+    global band_top
+    if {$y > $band_top} { set band_top $y }
+}
+
+# Close the band: one track per net in its channel, then start the next band above.
+proc end_band {{clearance 1.0}} {
+    global straps band_top band_y track channels
+    set nets {}
+    foreach s $straps {
+        set net [lindex $s 0]
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set base [expr {$band_top + $clearance}]
+    set index 0
+    foreach net $nets {
+        set y [ongrid [expr {$base + $index * $track}]]
+        set xs {}
+        foreach s $straps {
+            lassign $s n x y0 layer
+            if {$n ne $net} continue
+            lappend xs $x
+            if {$layer eq "m2"} {
+                rect m2 [expr {$x-0.07}] $y0 [expr {$x+0.07}] $y
+                via2 $x $y
+            } else {
+                rect m4 [expr {$x-0.25}] $y0 [expr {$x+0.25}] $y
+                via3 $x $y
+            }
+        }
+        set xs [lsort -real $xs]
+        rect m3 [expr {[lindex $xs 0]-0.3}] [expr {$y-0.17}] [expr {[lindex $xs end]+0.3}] [expr {$y+0.17}]
+        lappend channels($net) [list $y [lindex $xs 0]]
+        incr index
+    }
+    set band_y [ongrid [expr {$base + $index * $track + 1.0}]]
+}
+
+# DEVICES
+proc core_net {leaf net} {
+    global portmap
+    set map [dict get $portmap $leaf]
+    if {$net eq "-"} { return "-" }
+    if {[dict exists $map $net]} { return [dict get $map $net] }
+    return "$leaf.$net"
+}
+
+proc device_row {leaf name} {
+    global devices
+    foreach {l n kind w len nf count terms} $devices {
+        if {$l eq $leaf && $n eq $name} { return [list $kind $w $len $nf $count $terms] }
+    }
+    error "no device $leaf $name"
+}
+
+proc make_cell {kind w l nf guard} {
+    global generator
+    set gen [dict get $generator $kind]
+    switch $kind {
+        mim { return [magic::gencell_makecell sky130::$gen w $w l $l] }
+        rpo { return [magic::gencell_makecell sky130::$gen l $l full_metal 0] }
+        default {
+            return [magic::gencell_makecell sky130::$gen w $w l $l nf $nf \
+                        topc 0 botc 1 full_metal 0 guard $guard]
+        }
+    }
+}
+
+# MOS geometry of the generator with the gate contacted at the bottom only:
+# the diffusion sits dy above the origin, the gate pads goff below it,
+# finger pitch is L + 0.29 and drains take the even stripes.
+proc mos_geometry {kind w l nf} {
+    if {[string index $kind 0] eq "n"} {
+        return [list 0.155 0.275 0.995 0.685]
+    }
+    return [list 0.18 0.32 1.1 0.74]
+}
+
+# One MOS instance with its origin at (x0, y0) and nets {D G S B}; B "-" for an
+# unguarded unit whose ring is drawn around its array.
+proc mos {kind w l nf nets x0 y0 inst {guard 1}} {
+    lassign [mos_geometry $kind $w $l $nf] dy goff below above
+    lassign $nets d g s b
+    set cell [make_cell $kind $w $l $nf $guard]
+    getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
+    identify $inst
+    set p [expr {$l + 0.29}]
+    set yc [expr {$y0 + $dy}]
+    set ydiff_top [expr {$yc + $w / 2.0}]
+    set ypad [expr {$yc - $w / 2.0 - $goff}]
+    set xleft [expr {$x0 - $nf * $p / 2.0}]
+
+    # source and drain stripes
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$xleft + $i * $p}]
+        via1 $x $yc
+        strap [expr {$i % 2 ? $s : $d}] $x $yc
+    }
+
+    # gate pads joined by a bar that leaves on the left
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    if {$guard} {
+        set xg [expr {$xleft - 0.57 - 0.55}]
+    } else {
+        set xg [expr {$xleft - 0.145 - 0.5}]
+    }
+    rect m1 [expr {$xg-0.13}] [expr {$ypad-0.115}] [expr {$xleft + ($nf-0.5)*$p + $half}] [expr {$ypad+0.115}]
+    via1 $xg $ypad
+    strap $g $xg $ypad
+
+    # body tap at the ring's upper left corner
+    if {$guard} {
+        set cx [expr {$xleft - 0.57}]
+        set cy [expr {$ydiff_top + 0.475}]
+        rect li [expr {$cx-0.085}] [expr {$cy-0.085}] [expr {$cx+0.4}] [expr {$cy+0.085}]
+        mcon $cx $cy
+        via1 $cx $cy
+        strap $b $cx $cy
+    }
+    grow_top [expr {$ydiff_top + $above}]
+}
+
+# Width of one MOS instance with its ring, and the height below its origin
+proc mos_extent {kind w l nf guard} {
+    lassign [mos_geometry $kind $w $l $nf] dy goff below above
+    set p [expr {$l + 0.29}]
+    if {$guard} {
+        set half [expr {$nf * $p / 2.0 + 0.145 + ([string index $kind 0] eq "n" ? 0.635 : 0.69)}]
+        return [list [expr {2 * $half}] [expr {$w / 2.0 - $dy + $below}]]
+    }
+    set half [expr {$nf * $p / 2.0 + 0.145}]
+    return [list [expr {2 * $half}] [expr {$w / 2.0 - $dy + $goff + 0.3}]]
+}
+
+proc mim {w l nets x0 y0 inst} {
+    lassign $nets top bottom
+    set cell [make_cell mim $w $l 1 0]
+    getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
+    identify $inst
+    strap $top [expr {$x0 - 0.73}] [expr {$y0 + $l / 2.0 - 0.5}] m4
+    strap $bottom [expr {$x0 + $w / 2.0 + 0.67}] [expr {$y0 + $l / 2.0 - 0.5}] m4
+    grow_top [expr {$y0 + $l / 2.0 + 0.2}]
+}
+
+proc rpo {l nets x0 y0 inst} {
+    lassign $nets a b body
+    set cell [make_cell rpo 1.41 $l 1 1]
+    getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
+    identify $inst
+    set yend [expr {$l / 2.0 + 1.0}]
+    via1 [expr {$x0 + 0.3}] [expr {$y0 + $yend}]
+    strap $a [expr {$x0 + 0.3}] [expr {$y0 + $yend}]
+    via1 [expr {$x0 - 0.3}] [expr {$y0 - $yend}]
+    strap $b [expr {$x0 - 0.3}] [expr {$y0 - $yend}]
+    set cx [expr {$x0 - 1.27}]
+    set cy [expr {$y0 + $l / 2.0 + 2.645}]
+    rect li [expr {$cx-0.085}] [expr {$cy-0.085}] [expr {$cx+0.4}] [expr {$cy+0.085}]
+    mcon $cx $cy
+    via1 $cx $cy
+    strap $body $cx $cy
+    grow_top [expr {$cy + 0.21}]
+}
+
+# Place every instance of one table row at the cursor, left to right.
+proc place {leaf name {first 0} {last end}} {
+    global cursor gap band_y
+    lassign [device_row $leaf $name] kind w l nf count terms
+    set nets {}
+    foreach t $terms { lappend nets [core_net $leaf $t] }
+    if {$last eq "end"} { set last [expr {$count - 1}] }
+    for {set k $first} {$k <= $last} {incr k} {
+        set inst [expr {$count > 1 ? "${leaf}_${name}_$k" : "${leaf}_$name"}]
+        switch $kind {
+            mim {
+                set x0 [expr {$cursor + $w / 2.0 + 0.93}]
+                mim $w $l $nets $x0 [expr {$band_y + $l / 2.0 + 0.2}] $inst
+                set cursor [expr {$cursor + $w + 1.86 + $gap}]
+            }
+            rpo {
+                set x0 [expr {$cursor + 1.48}]
+                rpo $l $nets $x0 [expr {$band_y + $l / 2.0 + 2.855}] $inst
+                set cursor [expr {$cursor + 2.96 + $gap}]
+            }
+            default {
+                lassign [mos_extent $kind $w $l $nf 1] width below
+                set x0 [expr {$cursor + $width / 2.0}]
+                mos $kind $w $l $nf $nets $x0 [expr {$band_y + $below}] $inst
+                set cursor [expr {$cursor + $width + $gap}]
+            }
+        }
+    }
+}
+
+# Unguarded units of an array: slots name the table row, or "dummy" with
+# every terminal on the net given.
+proc array_units {leaf name slots dummy {nets_of {}}} {
+    global cursor unit_gap band_y unit_count
+    lassign [device_row $leaf $name] kind w l nf count terms
+    lassign [mos_extent $kind $w $l $nf 0] width below
+    set index 0
+    foreach slot $slots {
+        if {$slot eq "dummy"} {
+            set n [core_net $leaf $dummy]
+            set nets [list $n $n $n -]
+        } elseif {[dict exists $nets_of $slot]} {
+            set nets {}
+            foreach t [dict get $nets_of $slot] { lappend nets [core_net $leaf $t] }
+        } else {
+            lassign [device_row $leaf $slot] k2 w2 l2 nf2 c2 t2
+            set nets {}
+            foreach t $t2 { lappend nets [core_net $leaf $t] }
+        }
+        set x0 [expr {$cursor + $unit_gap + $width / 2.0}]
+        mos $kind $w $l $nf [lrange $nets 0 2] $x0 [expr {$band_y + $below}] "${leaf}_${name}_u[incr unit_count]" 0
+        set cursor [expr {$x0 + $width / 2.0}]
+        incr index
+    }
+}
+
+# Top of the diffusion of an array's units in the current band
+proc array_top {leaf name} {
+    global band_y
+    lassign [device_row $leaf $name] kind w l nf count terms
+    lassign [mos_geometry $kind $w $l $nf] dy goff
+    return [expr {$band_y + $w + $goff + 0.3}]
+}
+
+# Tap ring around an array, tied at its upper left corner
+proc ring {leaf type x1 y1 x2 y2 net} {
+    set net [core_net $leaf $net]
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    if {$type eq "nwell"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
+    mcon $x1 $y2
+    via1 $x1 $y2
+    strap $net $x1 $y2
+}
+
+# SPINE
+# Nets in more than one channel, and every port, run on a metal-4 column.
+proc spine {} {
+    global channels ports column
+    set nets $ports
+    foreach net [lsort [array names channels]] {
+        if {[llength $channels($net)] > 1 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set x -2.0
+    foreach net $nets {
+        if {![info exists channels($net)]} { error "port $net is not drawn" }
+        set ys {}
+        foreach c $channels($net) {
+            lassign $c y xmin
+            rect m3 [expr {$x-0.3}] [expr {$y-0.17}] [expr {$xmin+0.3}] [expr {$y+0.17}]
+            via3 $x $y
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        set top [expr {[lindex $ys end] + 0.5}]
+        rect m4 [expr {$x-0.2}] [expr {[lindex $ys 0]-0.5}] [expr {$x+0.2}] $top
+        if {[lsearch -exact $ports $net] >= 0} {
+            box values [ongrid [expr {$x-0.2}]]um [ongrid [expr {$top-0.4}]]um [ongrid [expr {$x+0.2}]]um [ongrid $top]um
+            label $net c met4
+        }
+        set x [expr {$x - $column}]
+    }
+}
+
+# START
+load lipreg_erramp
+
+# COMP
+# Cm as eight 25 um MIM units, top plates on RC and bottom plates on VOUT.
+band
+place comp XCM 0 3
+end_band
+
+band
+place comp XCM 4 7
+place comp XRM
+foreach name {XCIP XCIN XSWN XSWP XHOLD} { place comp $name }
+end_band
+
+# FFWD
+band
+foreach name {XCC XCH XBR2 XBR3 XM1 XM2 XMF} { place ffwd $name }
+end_band
+
+band
+foreach name {XT XM3 XM4 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
+end_band
+
+# STAGE 2
+band
+place stage2 XPU 0 1
+place stage2 XIB
+end_band
+
+band
+place stage2 XPU 2 3
+foreach name {XM5 XM9 XM10 XPS XCIP XCIN} { place stage2 $name }
+end_band
+
+# STAGE 1
+# The pair is a cross-coupled array of W=10 units with dummies at both ends,
+# in its own n-well tied to S, inside a p-tap ring.
+band
+set pair_bottom $band_y
+set band_y [expr {$band_y + 2.0}]
+set cursor 1.5
+array_units stage1 XM1 {dummy XM1 XM2 XM1 XM2 XM1 XM2 XM1 XM2 XM1 XM2 dummy} S
+set pair_right [expr {$cursor + 0.8}]
+
+# mirror interdigitated with dummies
+set cursor [expr {$pair_right + 3.0}]
+set mirror_left $cursor
+array_units stage1 XM3 {dummy XM3 XM4 XM4 XM3 dummy} VSS
+set mirror_right [expr {$cursor + 0.8}]
+ring stage1 psub $mirror_left [expr {$band_y - 0.5}] $mirror_right [expr {[array_top stage1 XM3] + 0.8}] VSS
+set cursor [expr {$mirror_right + $gap}]
+place stage1 XT
+end_band
+
+band
+set cursor 1.5
+array_units stage1 XM1 {dummy XM2 XM1 XM2 XM1 XM2 XM1 XM2 XM1 XM2 XM1 dummy} S
+set pair_top [expr {[array_top stage1 XM1] + 0.8}]
+ring stage1 nwell 1.5 [expr {$pair_bottom + 1.5}] $pair_right $pair_top S
+ring stage1 psub 0.3 [expr {$pair_bottom + 0.3}] [expr {$pair_right + 1.2}] [expr {$pair_top + 1.2}] VSS
+end_band 1.5
+
+# TRIMDAC
+band
+foreach name {XI0P XI0N XI1P XI1N XI2P XI2N XI3P XI3N XI4P XI4N XCIP XCIN} { place trimdac $name }
+foreach name {XA0 XB0 XA1 XB1 XA2 XB2 XA3 XB3 XA4 XB4 XAH XBH} { place trimdac $name }
+end_band
+
+# Unit sources in weight order, the MSB units on every other slot.
+set unit_nets {0 {U0 NTRIM VSS} 1 {U1 NTRIM VSS} 2 {U2 NTRIM VSS} 3 {U3 NTRIM VSS}
+               4 {U4 NTRIM VSS} H {UH NTRIM VSS}}
+band
+set dac_bottom $band_y
+set band_y [expr {$band_y + 1.0}]
+set cursor 1.5
+array_units trimdac XU {dummy 4 1 4 2 4 2 4 3 4 3 4 3 4 3 4 0} VSS $unit_nets
+set dac_right [expr {$cursor + 0.8}]
+end_band
+
+band
+set cursor 1.5
+array_units trimdac XU {H 4 3 4 3 4 3 4 3 4 2 4 2 4 1 4 dummy} VSS $unit_nets
+set dac_right [expr {max($dac_right, $cursor + 0.8)}]
+ring trimdac psub 1.5 [expr {$dac_bottom + 0.5}] $dac_right [expr {[array_top trimdac XU] + 0.8}] VSS
+end_band
+
+# BIAS
+band
+place bias XD2 0 1
+end_band
+
+band
+place bias XD2 2 3
+end_band
+
+band
+foreach name {XI1P XI1N XD0 XS0 XS1 XN1 XP1 XS2 XP2} { place bias $name }
+
+# CALSW
+foreach name {XCIP XCIN XS1N XS1P XS2N XS2P} { place calsw $name }
+end_band
+
+# SPINE AND PORTS
+spine
+
+file mkdir build/layout
+gds write build/layout/lipreg_erramp.gds
+quit -noprompt

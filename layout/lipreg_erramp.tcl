@@ -312,6 +312,8 @@ proc mos_extent {kind w l nf guard} {
     return [list [expr {2 * $half}] [expr {$w / 2.0 - $dy + $goff + 0.3}]]
 }
 
+# Bottom plates keep 1.2 um from other metal 3, so the plate has 0.5 um
+# more margin in its band than the generator's outline.
 proc mim {w l nets x0 y0 inst} {
     lassign $nets top bottom
     set cell [make_cell mim $w $l 1 0]
@@ -319,7 +321,7 @@ proc mim {w l nets x0 y0 inst} {
     identify $inst
     strap $top [expr {$x0 - 0.73}] [expr {$y0 + $l / 2.0 - 0.5}] m4
     strap $bottom [expr {$x0 + $w / 2.0 + 0.67}] [expr {$y0 + $l / 2.0 - 0.5}] m4
-    grow_top [expr {$y0 + $l / 2.0 + 0.2}]
+    grow_top [expr {$y0 + $l / 2.0 + 0.7}]
 }
 
 proc rpo {l nets x0 y0 inst} {
@@ -353,7 +355,7 @@ proc place {leaf name {first 0} {last end}} {
         switch $kind {
             mim {
                 set x0 [expr {$cursor + $w / 2.0 + 0.93}]
-                mim $w $l $nets $x0 [expr {$band_y + $l / 2.0 + 0.2}] $inst
+                mim $w $l $nets $x0 [expr {$band_y + $l / 2.0 + 0.7}] $inst
                 set cursor [expr {$cursor + $w + 1.86 + $gap}]
             }
             rpo {

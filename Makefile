@@ -7,9 +7,10 @@ all: netlists
 
 include xschem/Makefile.inc
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 .PHONY: netlists
-netlists: xschem ctrl-vvp
+netlists: xschem ctrl-vvp layout
 
 # Whole circuit at the typical corner, 1 mA
 sim: netlists

@@ -65,7 +65,7 @@ set devices {
     stage2  XM5   nlvt  2    2     1  1  {C N1 VSS VSS}
     stage2  XM9   nfet  1    0.5   1  1  {C C VSS VSS}
     stage2  XM10  nfet  1    0.5  14  1  {N2 C VSS VSS}
-    stage2  XPU   pfet  2    4    14  4  {P PB VIN VIN}
+    stage2  XPU   pfet  2    4     8  7  {P PB VIN VIN}
     stage2  XPS   pfet  1    0.15  1  1  {N2 CALN P VIN}
     stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
     stage2  XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
@@ -419,30 +419,38 @@ proc ring {leaf type x1 y1 x2 y2 net} {
 
 # SPINE
 # Nets in more than one channel, and every port, run on a metal-4 column.
+# Nets whose spans do not overlap share a column.
 proc spine {} {
     global channels ports column
     set nets $ports
     foreach net [lsort [array names channels]] {
         if {[llength $channels($net)] > 1 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
     }
-    set x -2.0
+    set spans {}
     foreach net $nets {
         if {![info exists channels($net)]} { error "port $net is not drawn" }
         set ys {}
+        foreach c $channels($net) { lappend ys [lindex $c 0] }
+        set ys [lsort -real $ys]
+        lappend spans [list $net [expr {[lindex $ys 0] - 0.5}] [expr {[lindex $ys end] + 0.5}]]
+    }
+    set tops {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net bottom top
+        set k 0
+        while {$k < [llength $tops] && [lindex $tops $k] + 1.0 > $bottom} { incr k }
+        if {$k == [llength $tops]} { lappend tops $top } else { lset tops $k $top }
+        set x [expr {-2.0 - $k * $column}]
         foreach c $channels($net) {
             lassign $c y xmin
             rect m3 [expr {$x-0.3}] [expr {$y-0.17}] [expr {$xmin+0.3}] [expr {$y+0.17}]
             via3 $x $y
-            lappend ys $y
         }
-        set ys [lsort -real $ys]
-        set top [expr {[lindex $ys end] + 0.5}]
-        rect m4 [expr {$x-0.2}] [expr {[lindex $ys 0]-0.5}] [expr {$x+0.2}] $top
+        rect m4 [expr {$x-0.2}] $bottom [expr {$x+0.2}] $top
         if {[lsearch -exact $ports $net] >= 0} {
             box values [ongrid [expr {$x-0.2}]]um [ongrid [expr {$top-0.4}]]um [ongrid [expr {$x+0.2}]]um [ongrid $top]um
             label $net c met4
         }
-        set x [expr {$x - $column}]
     }
 }
 
@@ -453,32 +461,35 @@ load lipreg_erramp
 # Cm as eight 25 um MIM units, top plates on RC and bottom plates on VOUT.
 band
 place comp XCM 0 3
+place comp XRM
 end_band
 
 band
 place comp XCM 4 7
-place comp XRM
 foreach name {XCIP XCIN XSWN XSWP XHOLD} { place comp $name }
 end_band
 
 # FFWD
 band
-foreach name {XCC XCH XBR2 XBR3 XM1 XM2 XMF} { place ffwd $name }
+foreach name {XCC XCH XBR2 XBR3} { place ffwd $name }
 end_band
 
 band
-foreach name {XT XM3 XM4 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
+foreach name {XM1 XM2 XT XM3 XM4 XMF XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
 end_band
 
 # STAGE 2
 band
-place stage2 XPU 0 1
-place stage2 XIB
+place stage2 XPU 0 2
 end_band
 
 band
-place stage2 XPU 2 3
-foreach name {XM5 XM9 XM10 XPS XCIP XCIN} { place stage2 $name }
+place stage2 XPU 3 5
+end_band
+
+band
+place stage2 XPU 6 6
+foreach name {XIB XM10 XM9 XM5 XPS XCIP XCIN} { place stage2 $name }
 end_band
 
 # STAGE 1
@@ -507,46 +518,61 @@ array_units stage1 XM1 {dummy XM2 XM1 XM2 XM1 XM2 XM1 XM2 XM1 XM2 XM1 dummy} S
 set pair_top [expr {[array_top stage1 XM1] + 0.8}]
 ring stage1 nwell 1.5 [expr {$pair_bottom + 1.5}] $pair_right $pair_top S
 ring stage1 psub 0.3 [expr {$pair_bottom + 0.3}] [expr {$pair_right + 1.2}] [expr {$pair_top + 1.2}] VSS
+set cursor [expr {$pair_right + 1.2 + $gap}]
+
+# CALSW
+# beside the pair, which keeps FB short
+foreach name {XS1N XS1P XS2N XS2P XCIP XCIN} { place calsw $name }
 end_band 1.5
 
 # TRIMDAC
 band
-foreach name {XI0P XI0N XI1P XI1N XI2P XI2N XI3P XI3N XI4P XI4N XCIP XCIN} { place trimdac $name }
 foreach name {XA0 XB0 XA1 XB1 XA2 XB2 XA3 XB3 XA4 XB4 XAH XBH} { place trimdac $name }
+foreach name {XI0P XI0N XI1P XI1N XI2P XI2N XI3P XI3N XI4P XI4N XCIP XCIN} { place trimdac $name }
 end_band
 
-# Unit sources in weight order, the MSB units on every other slot.
+# Unit sources in four rows of eight between dummies: the MSB units on
+# every other slot, then U3 and U2, with the smaller bits in the middle.
 set unit_nets {0 {U0 NTRIM VSS} 1 {U1 NTRIM VSS} 2 {U2 NTRIM VSS} 3 {U3 NTRIM VSS}
                4 {U4 NTRIM VSS} H {UH NTRIM VSS}}
-band
+set dac_rows {
+    {dummy 4 3 4 1 2 4 3 4 dummy}
+    {dummy 4 3 4 0 2 4 3 4 dummy}
+    {dummy 4 3 4 H 2 4 3 4 dummy}
+    {dummy 4 3 4 1 2 4 3 4 dummy}
+}
 set dac_bottom $band_y
-set band_y [expr {$band_y + 1.0}]
-set cursor 1.5
-array_units trimdac XU {dummy 4 1 4 2 4 2 4 3 4 3 4 3 4 3 4 0} VSS $unit_nets
-set dac_right [expr {$cursor + 0.8}]
-end_band
-
-band
-set cursor 1.5
-array_units trimdac XU {H 4 3 4 3 4 3 4 3 4 2 4 2 4 1 4 dummy} VSS $unit_nets
-set dac_right [expr {max($dac_right, $cursor + 0.8)}]
-ring trimdac psub 1.5 [expr {$dac_bottom + 0.5}] $dac_right [expr {[array_top trimdac XU] + 0.8}] VSS
-end_band
+set dac_right 0
+foreach row $dac_rows {
+    band
+    if {$row eq [lindex $dac_rows 0]} { set band_y [expr {$band_y + 1.0}] }
+    set cursor 1.5
+    array_units trimdac XU $row VSS $unit_nets
+    set dac_right [expr {max($dac_right, $cursor + 0.8)}]
+    if {$row eq [lindex $dac_rows end]} {
+        ring trimdac psub 1.5 [expr {$dac_bottom + 0.5}] $dac_right [expr {[array_top trimdac XU] + 0.8}] VSS
+    }
+    end_band
+}
 
 # BIAS
 band
-place bias XD2 0 1
+place bias XD2 0 0
+foreach name {XI1P XI1N XD0 XS0} { place bias $name }
 end_band
 
 band
-place bias XD2 2 3
+place bias XD2 1 1
+foreach name {XS1 XN1 XP1} { place bias $name }
 end_band
 
 band
-foreach name {XI1P XI1N XD0 XS0 XS1 XN1 XP1 XS2 XP2} { place bias $name }
+place bias XD2 2 2
+foreach name {XS2 XP2} { place bias $name }
+end_band
 
-# CALSW
-foreach name {XCIP XCIN XS1N XS1P XS2N XS2P} { place calsw $name }
+band
+place bias XD2 3 3
 end_band
 
 # SPINE AND PORTS

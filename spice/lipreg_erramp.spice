@@ -16,14 +16,4 @@ xs2 VIN VSS N1 N2 PB CAL lipreg_stage2
 xff VIN VSS VREF FB VOUT PB CAL lipreg_ffwd
 xcm VIN VSS VOUT N1 CAL VREF lipreg_comp
 
-* WIRE LOADS
-* Estimated from the floorplan until the core is drawn: short local nets 5 fF,
-* n1 and fb across the core 10 fF, n2 and VOUT to the block edge 20 fF.
-cw_n1 N1 VSS 10f
-cw_nd ND VSS 5f
-cw_fb FB VSS 10f
-cw_n2 N2 VSS 20f
-cw_vout VOUT VSS 20f
-cw_pb PB VSS 5f
-cw_ntrim NTRIM VSS 5f
 .ends

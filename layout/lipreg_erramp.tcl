@@ -61,10 +61,10 @@ set devices {
     trimdac XBH   nfet  0.5  0.5   1  1  {VIN CALN UH VSS}
     trimdac XU    nfet  1    8     1  1  {- NTRIM VSS VSS}
 
-    stage2  XIB   pfet  2    4    10  1  {C PB VIN VIN}
+    stage2  XIB   pfet  2    4    10  1  {VIN PB C VIN}
     stage2  XM5   nlvt  2    2     1  1  {C N1 VSS VSS}
     stage2  XM9   nfet  1    0.5   1  1  {C C VSS VSS}
-    stage2  XM10  nfet  1    0.5  14  1  {N2 C VSS VSS}
+    stage2  XM10  nfet  1    0.5  14  1  {VSS C N2 VSS}
     stage2  XPU   pfet  2    4     8  7  {P PB VIN VIN}
     stage2  XPS   pfet  1    0.15  1  1  {N2 CALN P VIN}
     stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
@@ -184,9 +184,12 @@ proc grow_top {y} {
 }
 
 # Close the band: one track per net in its channel, then start the next band above.
-proc end_band {{clearance 1.0}} {
+# Tracks follow the order in which the nets first appear, after those in first,
+# where "-" leaves a track empty.
+proc end_band {{clearance 1.0} {first {}}} {
     global straps band_top band_y track channels
     set nets {}
+    set nets $first
     foreach s $straps {
         set net [lindex $s 0]
         if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
@@ -194,6 +197,7 @@ proc end_band {{clearance 1.0}} {
     set base [expr {$band_top + $clearance}]
     set index 0
     foreach net $nets {
+        if {$net eq "-"} { incr index; continue }
         set y [ongrid [expr {$base + $index * $track}]]
         set xs {}
         foreach s $straps {
@@ -418,17 +422,24 @@ proc ring {leaf type x1 y1 x2 y2 net} {
 }
 
 # SPINE
-# Nets in more than one channel, and every port, run on a metal-4 column.
-# Nets whose spans do not overlap share a column.
+# Nets in more than one channel run on metal-4 columns, and nets whose spans
+# do not overlap share a column. A port in one channel is labelled on its track.
 proc spine {} {
     global channels ports column
-    set nets $ports
+    set nets {}
     foreach net [lsort [array names channels]] {
-        if {[llength $channels($net)] > 1 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+        if {[llength $channels($net)] > 1} { lappend nets $net }
+    }
+    foreach net $ports {
+        if {![info exists channels($net)]} { error "port $net is not drawn" }
+        if {[llength $channels($net)] == 1} {
+            lassign [lindex $channels($net) 0] y xmin
+            box values [ongrid $xmin]um [ongrid [expr {$y-0.17}]]um [ongrid [expr {$xmin+0.4}]]um [ongrid [expr {$y+0.17}]]um
+            label $net c met3
+        }
     }
     set spans {}
     foreach net $nets {
-        if {![info exists channels($net)]} { error "port $net is not drawn" }
         set ys {}
         foreach c $channels($net) { lappend ys [lindex $c 0] }
         set ys [lsort -real $ys]
@@ -487,10 +498,13 @@ band
 place stage2 XPU 3 5
 end_band
 
+# C and N2 take the inner stripes of XIB and XM10, and C has the lowest
+# track with empty ones beside it. At 50 uA each 10 fF on C costs about
+# 2.5 degrees of phase margin in the inner loop.
 band
+foreach name {XIB XM9 XM5 XM10 XPS XCIP XCIN} { place stage2 $name }
 place stage2 XPU 6 6
-foreach name {XIB XM10 XM9 XM5 XPS XCIP XCIN} { place stage2 $name }
-end_band
+end_band 1.0 {stage2.C - VSS N2}
 
 # STAGE 1
 # The pair is a cross-coupled array of W=10 units with dummies at both ends,

@@ -123,7 +123,7 @@ set generator {
 # PITCHES (um)
 set gap       1.5    ;# between guarded devices, more than the n-well spacing
 set unit_gap  1.0    ;# between unguarded units of an array
-set track     0.8    ;# metal-3 tracks in a channel
+set track     0.7    ;# metal-3 tracks in a channel
 set column    1.0    ;# metal-4 columns of the spine
 
 # DRAWING
@@ -186,7 +186,7 @@ proc grow_top {y} {
 # Close the band: one track per net in its channel, then start the next band above.
 # Tracks follow the order in which the nets first appear, after those in first,
 # where "-" leaves a track empty.
-proc end_band {{clearance 1.0} {first {}}} {
+proc end_band {{clearance 0.6} {first {}}} {
     global straps band_top band_y track channels
     set nets {}
     set nets $first
@@ -205,7 +205,9 @@ proc end_band {{clearance 1.0} {first {}}} {
             if {$n ne $net} continue
             lappend xs $x
             if {$layer eq "m2"} {
-                rect m2 [expr {$x-0.07}] $y0 [expr {$x+0.07}] $y
+                # a short strap is as wide as its vias, to leave no notch
+                set half [expr {$y - $y0 < 0.7 ? 0.14 : 0.07}]
+                rect m2 [expr {$x-$half}] $y0 [expr {$x+$half}] $y
                 via2 $x $y
             } else {
                 rect m4 [expr {$x-0.25}] $y0 [expr {$x+0.25}] $y
@@ -217,7 +219,7 @@ proc end_band {{clearance 1.0} {first {}}} {
         lappend channels($net) [list $y [lindex $xs 0]]
         incr index
     }
-    set band_y [ongrid [expr {$base + $index * $track + 1.0}]]
+    set band_y [ongrid [expr {$base + ($index - 1) * $track + 0.6}]]
 }
 
 # DEVICES
@@ -316,7 +318,7 @@ proc mos_extent {kind w l nf guard} {
     return [list [expr {2 * $half}] [expr {$w / 2.0 - $dy + $goff + 0.3}]]
 }
 
-# Bottom plates keep 1.2 um from other metal 3, so the plate has 0.5 um
+# Bottom plates keep 1.2 um from other metal 3, so the plate has 0.9 um
 # more margin in its band than the generator's outline.
 proc mim {w l nets x0 y0 inst} {
     lassign $nets top bottom
@@ -325,7 +327,7 @@ proc mim {w l nets x0 y0 inst} {
     identify $inst
     strap $top [expr {$x0 - 0.73}] [expr {$y0 + $l / 2.0 - 0.5}] m4
     strap $bottom [expr {$x0 + $w / 2.0 + 0.67}] [expr {$y0 + $l / 2.0 - 0.5}] m4
-    grow_top [expr {$y0 + $l / 2.0 + 0.7}]
+    grow_top [expr {$y0 + $l / 2.0 + 1.1}]
 }
 
 proc rpo {l nets x0 y0 inst} {
@@ -359,7 +361,7 @@ proc place {leaf name {first 0} {last end}} {
         switch $kind {
             mim {
                 set x0 [expr {$cursor + $w / 2.0 + 0.93}]
-                mim $w $l $nets $x0 [expr {$band_y + $l / 2.0 + 0.7}] $inst
+                mim $w $l $nets $x0 [expr {$band_y + $l / 2.0 + 1.1}] $inst
                 set cursor [expr {$cursor + $w + 1.86 + $gap}]
             }
             rpo {
@@ -504,7 +506,7 @@ end_band
 band
 foreach name {XIB XM9 XM5 XM10 XPS XCIP XCIN} { place stage2 $name }
 place stage2 XPU 6 6
-end_band 1.0 {stage2.C - VSS N2}
+end_band 0.6 {stage2.C - VSS N2}
 
 # STAGE 1
 # The pair is a cross-coupled array of W=10 units with dummies at both ends,

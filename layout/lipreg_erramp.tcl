@@ -471,24 +471,22 @@ proc spine {} {
 load lipreg_erramp
 
 # COMP
-# Cm as eight 25 um MIM units, top plates on RC and bottom plates on VOUT.
+# Cm as eight 25 um MIM units, top plates on RC and bottom plates on VOUT,
+# with the feedforward leaf's two MIM capacitors at the end of its rows.
 band
 place comp XCM 0 3
 place comp XRM
+place ffwd XCC
 end_band
 
 band
 place comp XCM 4 7
-foreach name {XCIP XCIN XSWN XSWP XHOLD} { place comp $name }
+place ffwd XCH
 end_band
 
 # FFWD
 band
-foreach name {XCC XCH XBR2 XBR3} { place ffwd $name }
-end_band
-
-band
-foreach name {XM1 XM2 XT XM3 XM4 XMF XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
+foreach name {XM1 XM2 XT XM3 XM4 XMF XBR2 XBR3 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
 end_band
 
 # STAGE 2
@@ -539,6 +537,10 @@ set cursor [expr {$pair_right + 1.2 + $gap}]
 # CALSW
 # beside the pair, which keeps FB short
 foreach name {XS1N XS1P XS2N XS2P XCIP XCIN} { place calsw $name }
+
+# COMP
+# Miller switches beside the pair, which keeps N1 short
+foreach name {XSWN XSWP XHOLD XCIP XCIN} { place comp $name }
 end_band 1.5
 
 # TRIMDAC

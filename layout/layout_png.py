@@ -32,4 +32,5 @@ for layer in layout.layer_indexes():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 900, 900)
+box = layout.top_cell().dbbox()
+view.save_image(PNG, round(800 * box.width() / box.height()), 800)

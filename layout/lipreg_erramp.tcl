@@ -1,15 +1,7 @@
-# Error amplifier core of lipreg-autotrim, drawn with the kit's device generators.
-#
-# Devices sit in horizontal bands. Every terminal rises on its own metal-2 strap
-# (metal 4 for MIM plates) into the channel above its band, where each net has
-# one metal-3 track. Nets that reach more than one band, and the ports, run on
-# metal-4 columns of the spine on the left.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lipreg_erramp.tcl
-
 # DEVICES
-# name  kind  W  L  nf  count  terminals (MOS: D G S B, MIM: top bottom, resistor: A B body)
-# W of one finger and L in um (MIM: W x L); nf fingers in each of count instances.
+# leaf  name  kind  W  L  nf  count  terminals (MOS: D G S B, MIM: top bottom, resistor: A B body)
+# W of one finger and L in um (MIM: W x L), nf fingers in each of count instances.
+# The unit sources XU take their drain from the slots of their array.
 set devices {
     bias    XI1P  pfet  0.84 0.15  1  1  {EN_N BIAS_EN VIN VIN}
     bias    XI1N  nfet  0.42 0.15  1  1  {EN_N BIAS_EN VSS VSS}
@@ -158,7 +150,9 @@ proc mcon {x y} {
 }
 
 # BANDS
-# Each band records the straps that rise into its channel as {net x y layer}.
+# Devices sit in horizontal bands. Every terminal rises on its own metal-2
+# strap (metal 4 from a MIM plate) into the channel above its band, where each
+# net has one metal-3 track. A band records its straps as {net x y layer}.
 set band_y 0.0
 set cursor 0.0
 set straps {}
@@ -188,7 +182,6 @@ proc grow_top {y} {
 # where "-" leaves a track empty.
 proc end_band {{clearance 0.6} {first {}}} {
     global straps band_top band_y track channels
-    set nets {}
     set nets $first
     foreach s $straps {
         set net [lindex $s 0]
@@ -255,17 +248,17 @@ proc make_cell {kind w l nf guard} {
 # MOS geometry of the generator with the gate contacted at the bottom only:
 # the diffusion sits dy above the origin, the gate pads goff below it,
 # finger pitch is L + 0.29 and drains take the even stripes.
-proc mos_geometry {kind w l nf} {
+proc mos_geometry {kind} {
     if {[string index $kind 0] eq "n"} {
         return [list 0.155 0.275 0.995 0.685]
     }
     return [list 0.18 0.32 1.1 0.74]
 }
 
-# One MOS instance with its origin at (x0, y0) and nets {D G S B}; B "-" for an
-# unguarded unit whose ring is drawn around its array.
+# One MOS instance with its origin at (x0, y0) and nets {D G S B}. An unguarded
+# unit has no B, since the ring around its array is drawn apart.
 proc mos {kind w l nf nets x0 y0 inst {guard 1}} {
-    lassign [mos_geometry $kind $w $l $nf] dy goff below above
+    lassign [mos_geometry $kind] dy goff below above
     lassign $nets d g s b
     set cell [make_cell $kind $w $l $nf $guard]
     getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
@@ -308,7 +301,7 @@ proc mos {kind w l nf nets x0 y0 inst {guard 1}} {
 
 # Width of one MOS instance with its ring, and the height below its origin
 proc mos_extent {kind w l nf guard} {
-    lassign [mos_geometry $kind $w $l $nf] dy goff below above
+    lassign [mos_geometry $kind] dy goff below above
     set p [expr {$l + 0.29}]
     if {$guard} {
         set half [expr {$nf * $p / 2.0 + 0.145 + ([string index $kind 0] eq "n" ? 0.635 : 0.69)}]
@@ -335,6 +328,8 @@ proc rpo {l nets x0 y0 inst} {
     set cell [make_cell rpo 1.41 $l 1 1]
     getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
     identify $inst
+
+    # ends, and the ring's upper left corner
     set yend [expr {$l / 2.0 + 1.0}]
     via1 [expr {$x0 + 0.3}] [expr {$y0 + $yend}]
     strap $a [expr {$x0 + 0.3}] [expr {$y0 + $yend}]
@@ -385,23 +380,22 @@ proc array_units {leaf name slots dummy {nets_of {}}} {
     global cursor unit_gap band_y unit_count
     lassign [device_row $leaf $name] kind w l nf count terms
     lassign [mos_extent $kind $w $l $nf 0] width below
-    set index 0
     foreach slot $slots {
+        set nets {}
         if {$slot eq "dummy"} {
-            set n [core_net $leaf $dummy]
-            set nets [list $n $n $n -]
+            set terms [list $dummy $dummy $dummy]
+            set unit "${leaf}_dummy"
         } elseif {[dict exists $nets_of $slot]} {
-            set nets {}
-            foreach t [dict get $nets_of $slot] { lappend nets [core_net $leaf $t] }
+            set terms [dict get $nets_of $slot]
+            set unit "${leaf}_$name$slot"
         } else {
-            lassign [device_row $leaf $slot] k2 w2 l2 nf2 c2 t2
-            set nets {}
-            foreach t $t2 { lappend nets [core_net $leaf $t] }
+            set terms [lindex [device_row $leaf $slot] 5]
+            set unit "${leaf}_$slot"
         }
+        foreach t [lrange $terms 0 2] { lappend nets [core_net $leaf $t] }
         set x0 [expr {$cursor + $unit_gap + $width / 2.0}]
-        mos $kind $w $l $nf [lrange $nets 0 2] $x0 [expr {$band_y + $below}] "${leaf}_${name}_u[incr unit_count]" 0
+        mos $kind $w $l $nf $nets $x0 [expr {$band_y + $below}] "${unit}_u[incr unit_count]" 0
         set cursor [expr {$x0 + $width / 2.0}]
-        incr index
     }
 }
 
@@ -409,7 +403,7 @@ proc array_units {leaf name slots dummy {nets_of {}}} {
 proc array_top {leaf name} {
     global band_y
     lassign [device_row $leaf $name] kind w l nf count terms
-    lassign [mos_geometry $kind $w $l $nf] dy goff
+    lassign [mos_geometry $kind] dy goff
     return [expr {$band_y + $w + $goff + 0.3}]
 }
 
@@ -467,7 +461,7 @@ proc spine {} {
     }
 }
 
-# START
+# CORE
 load lipreg_erramp
 
 # COMP
@@ -561,13 +555,14 @@ set dac_rows {
 }
 set dac_bottom $band_y
 set dac_right 0
-foreach row $dac_rows {
+set last [expr {[llength $dac_rows] - 1}]
+for {set row 0} {$row <= $last} {incr row} {
     band
-    if {$row eq [lindex $dac_rows 0]} { set band_y [expr {$band_y + 1.0}] }
+    if {$row == 0} { set band_y [expr {$band_y + 1.0}] }
     set cursor 1.5
-    array_units trimdac XU $row VSS $unit_nets
+    array_units trimdac XU [lindex $dac_rows $row] VSS $unit_nets
     set dac_right [expr {max($dac_right, $cursor + 0.8)}]
-    if {$row eq [lindex $dac_rows end]} {
+    if {$row == $last} {
         ring trimdac psub 1.5 [expr {$dac_bottom + 0.5}] $dac_right [expr {[array_top trimdac XU] + 0.8}] VSS
     }
     end_band

@@ -351,6 +351,7 @@ proc place {leaf name {first 0} {last end}} {
     set nets {}
     foreach t $terms { lappend nets [core_net $leaf $t] }
     if {$last eq "end"} { set last [expr {$count - 1}] }
+    if {$last >= $count} { error "$leaf $name has only $count instances" }
     for {set k $first} {$k <= $last} {incr k} {
         set inst [expr {$count > 1 ? "${leaf}_${name}_$k" : "${leaf}_$name"}]
         switch $kind {

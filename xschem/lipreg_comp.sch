@@ -8,7 +8,10 @@ T {LIPREG_COMP} 20 -1100 0 0 0.6 0.6 {}
 T {SWITCH DRIVE} 260 -760 0 0 0.4 0.4 {}
 T {MILLER BRANCH} 700 -760 0 0 0.4 0.4 {}
 T {switch at the N1 end
-open while CAL is high} 700 -360 0 0 0.25 0.25 {}
+open while CAL is high
+SWN lvt W=4, as a standard nfet
+left 55 kOhm in series with Rm
+at ss, 0 C, 1.62 V with N1 at 0.76 V} 700 -360 0 0 0.25 0.25 {}
 T {Rm about 3.5 kOhm
 below 1/(beta gm1)} 1500 -600 0 0 0.25 0.25 {}
 T {RM HOLD} 1700 -760 0 0 0.4 0.4 {}
@@ -80,9 +83,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -480 0 0 {name=l3 sig_type=std_logic lab=CAL}
 C {devices/lab_pin.sym} 440 -480 0 1 {name=l4 sig_type=std_logic lab=CALN}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -480 0 0 {name=SWN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -480 0 0 {name=SWN
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,7 +94,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -480 0 0 {name=SWP

@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {LIPREG_STAGE2} 20 -1100 0 0 0.6 0.6 {}
-T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {GAIN STAGE} 260 -880 0 0 0.4 0.4 {}
-T {Ib 10 uA into C} 700 -710 0 0 0.25 0.25 {}
+T {Ib 15 uA into C} 700 -710 0 0 0.25 0.25 {}
 T {M5 on N1 takes part of Ib
-M9 and M10 sink the rest x14 from N2
+M9 and M10 sink the rest x10 from N2
 M5 lvt sets N1 about 0.15 V lower
 for drain headroom in the pair} 300 -120 0 0 0.25 0.25 {}
 T {gate sink falls as N1 rises
-so the stage is non-inverting} 860 -120 0 0 0.25 0.25 {}
+so the stage is non-inverting
+150 uA at most, for 2 mA at ss, 0 C
+x10 keeps the C pole above 20 MHz
+at 50 uA} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
 T {56 uA on N2 while CAL is high
 equal to the gate sink at 1 mA
@@ -71,7 +73,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=IB
 L=4
 W=2
 nf=1
-mult=10
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -114,7 +116,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M10
 L=0.5
 W=1
 nf=1
-mult=14
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

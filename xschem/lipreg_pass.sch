@@ -13,16 +13,16 @@ well below that of G} 700 -360 0 0 0.25 0.25 {}
 T {GATE NODE} 1280 -880 0 0 0.4 0.4 {}
 T {PA, PB hold G at VIN while CAL
 is high or BIAS_EN is low} 1300 -500 0 0 0.25 0.25 {}
-T {replica diode, three units of the pass device
+T {replica diode, two units of the pass device
 written out one by one, each with its own mismatch
-ratio 66:3, so G resistance follows the load
-and G stays above the inner loop crossover} 1840 -500 0 0 0.25 0.25 {}
-T {pass device, 66 units of W=4 L=0.2
+ratio 48:2, so G resistance follows the load
+and the G pole stays above the inner loop crossover} 1840 -440 0 0 0.25 0.25 {}
+T {pass device, 48 units of W=4 L=0.2
 L=0.2 holds the ratio to the replica from
 1.62 to 1.98 V (at 0.15 it doubled at 50 uA)
-W=264 keeps the gate near 0.42 V
-at 2 mA, ss, 0 C, 1.62 V} 2720 -640 0 0 0.25 0.25 {}
-N 260 -800 2760 -800 {}
+W=192 keeps it saturated (VDS 0.42, VDSAT 0.25)
+at 2 mA, ss, 0 C, 1.62 V, gate near 0.39 V} 2480 -640 0 0 0.25 0.25 {}
+N 260 -800 2520 -800 {}
 N 260 -280 520 -280 {}
 N 400 -580 400 -610 {}
 N 400 -380 400 -350 {}
@@ -48,10 +48,8 @@ N 1920 -700 1920 -730 {}
 N 1920 -730 1920 -800 {}
 N 2160 -700 2160 -730 {}
 N 2160 -730 2160 -800 {}
-N 2400 -700 2400 -730 {}
-N 2400 -730 2400 -800 {}
-N 2680 -700 2680 -730 {}
-N 2680 -730 2680 -800 {}
+N 2440 -700 2440 -730 {}
+N 2440 -730 2440 -800 {}
 N 1880 -700 1860 -700 {}
 N 1860 -700 1860 -640 {}
 N 1860 -640 1920 -640 {}
@@ -62,22 +60,16 @@ N 2100 -700 2100 -640 {}
 N 2100 -640 2160 -640 {}
 N 2160 -670 2160 -640 {}
 N 2160 -640 2160 -560 {}
-N 2360 -700 2340 -700 {}
-N 2340 -700 2340 -640 {}
-N 2340 -640 2400 -640 {}
-N 2400 -670 2400 -640 {}
-N 2400 -640 2400 -560 {}
 N 1400 -560 1660 -560 {}
 N 1660 -560 1920 -560 {}
 N 1920 -560 2160 -560 {}
-N 2160 -560 2400 -560 {}
-N 2400 -560 2600 -560 {}
-N 2600 -560 2600 -700 {}
-N 2600 -700 2640 -700 {}
+N 2160 -560 2360 -560 {}
+N 2360 -560 2360 -700 {}
+N 2360 -700 2400 -700 {}
 N 1400 -670 1400 -560 {}
 N 1660 -670 1660 -560 {}
 N 1400 -560 1340 -560 {}
-N 2680 -670 2680 -570 {}
+N 2440 -670 2440 -570 {}
 C {devices/iopin.sym} 120 -1000 0 0 {name=p1 lab=VIN sim_pinnumber=1}
 C {devices/iopin.sym} 120 -960 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/opin.sym} 120 -920 0 0 {name=p3 lab=VOUT sim_pinnumber=3}
@@ -208,24 +200,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2380 -700 0 0 {name=RD3
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -700 0 0 {name=MP
 L=0.2
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 -700 0 0 {name=MP
-L=0.2
-W=264
-nf=66
+W=192
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,4 +217,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1360 -700 0 0 {name=l13 sig_type=std_logic lab=CALN}
 C {devices/lab_pin.sym} 1620 -700 0 0 {name=l14 sig_type=std_logic lab=BIAS_EN}
 C {devices/lab_pin.sym} 1340 -560 0 0 {name=l15 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 2680 -570 0 1 {name=l16 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 2440 -570 0 1 {name=l16 sig_type=std_logic lab=VOUT}

@@ -6,16 +6,20 @@ S {}
 E {}
 T {LIPREG_STAGE2} 20 -1100 0 0 0.6 0.6 {}
 T {GAIN STAGE} 260 -880 0 0 0.4 0.4 {}
-T {Ib 15 uA into C} 700 -710 0 0 0.25 0.25 {}
+T {Ib 15 uA into C
+15 fingers of the W=2 L=4 unit
+shared drains keep C small} 700 -740 0 0 0.25 0.25 {}
 T {M5 on N1 takes part of Ib
 M9 and M10 sink the rest x10 from N2
 M5 lvt sets N1 about 0.15 V lower
-for drain headroom in the pair} 300 -120 0 0 0.25 0.25 {}
+for drain headroom in the pair
+M5 W=3 holds N1 there at 15 uA} 300 -120 0 0 0.25 0.25 {}
 T {gate sink falls as N1 rises
 so the stage is non-inverting
 150 uA at most, for 2 mA at ss, 0 C
-x10 keeps the C pole above 20 MHz
-at 50 uA} 860 -120 0 0 0.25 0.25 {}
+M9, M10 W=0.5 and x10 rather than x14
+lift the C pole, which sits near
+the inner loop crossover at 50 uA} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
 T {56 uA on N2 while CAL is high
 equal to the gate sink at 1 mA
@@ -71,9 +75,9 @@ C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=IB
 L=4
-W=2
-nf=1
-mult=15
+W=30
+nf=15
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -86,7 +90,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 560 -700 0 0 {name=l3 sig_type=std_logic lab=PB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -260 0 0 {name=M5
 L=2
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,7 +104,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 1 {name=M9
 L=0.5
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,7 +118,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M10
 L=0.5
-W=1
+W=0.5
 nf=1
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -53,10 +53,10 @@ set devices {
     trimdac XBH   nfet  0.5  0.5   1  1  {VIN CALN UH VSS}
     trimdac XU    nfet  1    8     1  1  {- NTRIM VSS VSS}
 
-    stage2  XIB   pfet  2    4    10  1  {VIN PB C VIN}
-    stage2  XM5   nlvt  2    2     1  1  {C N1 VSS VSS}
-    stage2  XM9   nfet  1    0.5   1  1  {C C VSS VSS}
-    stage2  XM10  nfet  1    0.5  14  1  {VSS C N2 VSS}
+    stage2  XIB   pfet  2    4    15  1  {VIN PB C VIN}
+    stage2  XM5   nlvt  3    2     1  1  {C N1 VSS VSS}
+    stage2  XM9   nfet  0.5  0.5   1  1  {C C VSS VSS}
+    stage2  XM10  nfet  0.5  0.5  10  1  {VSS C N2 VSS}
     stage2  XPU   pfet  2    4     8  7  {P PB VIN VIN}
     stage2  XPS   pfet  1    0.15  1  1  {N2 CALN P VIN}
     stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
@@ -65,8 +65,11 @@ set devices {
     ffwd    XT    pfet  2    4     2  1  {S PB VIN VIN}
     ffwd    XM1   plvt  5    1     2  1  {FD FB S S}
     ffwd    XM2   plvt  5    1     2  1  {FO VREF S S}
-    ffwd    XM3   nfet  1    0.5   1  1  {FD FD VSS VSS}
-    ffwd    XM4   nfet  1    0.5   1  1  {FO FD VSS VSS}
+    ffwd    XM3   nfet  0.5  1     1  1  {FD FD VSS VSS}
+    ffwd    XM4   nfet  0.5  1     1  1  {FO X VSS VSS}
+    ffwd    XCX   mim   39   39    1  1  {X FD}
+    ffwd    XRX   nfet  0.5  20    1  1  {FO BG X VSS}
+    ffwd    XXS   nfet  0.5  0.15  1  1  {FO HOLD X VSS}
     ffwd    XCC   mim   20   20    1  1  {GF FO}
     ffwd    XMF   nfet  5    1     2  1  {VOUT GF VSS VSS}
     ffwd    XBR2  nfet  0.5  20    1  1  {GF BG RB VSS}
@@ -87,7 +90,7 @@ set devices {
 
     comp    XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
     comp    XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
-    comp    XSWN  nfet  1    0.15  1  1  {RM CALN N1 VSS}
+    comp    XSWN  nlvt  4    0.15  1  1  {RM CALN N1 VSS}
     comp    XSWP  pfet  1    0.15  1  1  {RM CAL N1 VIN}
     comp    XRM   rpo   1.41 14    1  1  {RC RM VSS}
     comp    XCM   mim   25   25    1  8  {RC VOUT}
@@ -230,6 +233,14 @@ proc device_row {leaf name} {
         if {$l eq $leaf && $n eq $name} { return [list $kind $w $len $nf $count $terms] }
     }
     error "no device $leaf $name"
+}
+
+# Body of the rows that share one well
+proc well_net {leaf names} {
+    set nets {}
+    foreach name $names { lappend nets [lindex [device_row $leaf $name] 5 3] }
+    if {[llength [lsort -unique $nets]] > 1} { error "$leaf $names have bodies $nets in one well" }
+    return [lindex $nets 0]
 }
 
 proc make_cell {kind w l nf guard} {
@@ -467,43 +478,49 @@ load lipreg_erramp
 
 # COMP
 # Cm as eight 25 um MIM units, top plates on RC and bottom plates on VOUT,
-# with the feedforward leaf's two MIM capacitors at the end of its rows.
+# with the feedforward leaf's MIM capacitors at the ends of its rows. XCH
+# and XCX sit next to the spine, which keeps the tracks of H and X short;
+# XCX is below the feedforward band, far from N1. The track orders keep VSS
+# between RM and GF, and a free track between FD and RC.
 band
+place ffwd XCH
 place comp XCM 0 3
 place comp XRM
 place ffwd XCC
-end_band
+end_band 0.6 {ffwd.H comp.RC VOUT comp.RM VSS ffwd.GF ffwd.FO}
 
 band
+place ffwd XCX
 place comp XCM 4 7
-place ffwd XCH
-end_band
+end_band 0.6 {ffwd.X ffwd.FD - comp.RC VOUT}
 
 # FFWD
 band
-foreach name {XM1 XM2 XT XM3 XM4 XMF XBR2 XBR3 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
+foreach name {XM1 XM2 XT XM3 XM4 XRX XXS XMF XBR2 XBR3 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
 end_band
 
 # STAGE 2
 band
-place stage2 XPU 0 2
+place stage2 XPU 0 3
 end_band
 
 band
-place stage2 XPU 3 5
+place stage2 XPU 4 6
 end_band
 
-# C and N2 take the inner stripes of XIB and XM10, and C has the lowest
-# track with empty ones beside it. At 50 uA each 10 fF on C costs about
-# 2.5 degrees of phase margin in the inner loop.
+# C takes the odd stripes of XIB, the last one next to XM9, and N2 the
+# inner stripes of XM10; C has the lowest track with empty ones beside it.
+# At 50 uA each 10 fF on C costs about 2.5 degrees of phase margin in the
+# inner loop. The band ends nearly 70 um short of the core's right edge, room
+# for the CAL load's bias devices after XCIN.
 band
 foreach name {XIB XM9 XM5 XM10 XPS XCIP XCIN} { place stage2 $name }
-place stage2 XPU 6 6
 end_band 0.6 {stage2.C - VSS N2}
 
 # STAGE 1
 # The pair is a cross-coupled array of W=10 units with dummies at both ends,
-# in its own n-well tied to S, inside a p-tap ring.
+# inside a p-tap ring. Its own n-well takes the body of the XM1 and XM2 rows
+# in the table, so the well tie is changed there alone.
 band
 set pair_bottom $band_y
 set band_y [expr {$band_y + 2.0}]
@@ -525,7 +542,7 @@ band
 set cursor 1.5
 array_units stage1 XM1 {dummy XM2 XM1 XM2 XM1 XM2 XM1 XM2 XM1 XM2 XM1 dummy} S
 set pair_top [expr {[array_top stage1 XM1] + 0.8}]
-ring stage1 nwell 1.5 [expr {$pair_bottom + 1.5}] $pair_right $pair_top S
+ring stage1 nwell 1.5 [expr {$pair_bottom + 1.5}] $pair_right $pair_top [well_net stage1 {XM1 XM2}]
 ring stage1 psub 0.3 [expr {$pair_bottom + 0.3}] [expr {$pair_right + 1.2}] [expr {$pair_top + 1.2}] VSS
 set cursor [expr {$pair_right + 1.2 + $gap}]
 

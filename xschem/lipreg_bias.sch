@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {LIPREG_BIAS} 20 -1100 0 0 0.6 0.6 {}
-T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {ENABLE} 260 -720 0 0 0.4 0.4 {}
 T {enable inverter
 logic size} 260 -40 0 0 0.25 0.25 {}

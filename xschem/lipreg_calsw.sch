@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {LIPREG_CALSW} 20 -1100 0 0 0.6 0.6 {}
-T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {SWITCH DRIVE} 260 -760 0 0 0.4 0.4 {}
 T {FB SELECT} 700 -760 0 0 0.4 0.4 {}
 T {FB from the divider

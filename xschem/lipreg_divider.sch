@@ -4,79 +4,112 @@ K {}
 V {}
 S {}
 E {}
-T {LIPREG_DIVIDER} -400 -1320 0 0 0.6 0.6 {}
-T {FB is exactly half of VOUT. Both legs are eight equal res_high_po units, interdigitated in layout.} -400 -1260 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -360 -1160 0 0 {name=p1 lab=VOUT}
-C {devices/opin.sym} -380 -1120 0 0 {name=p2 lab=FB}
-C {devices/iopin.sym} -360 -1080 0 0 {name=p3 lab=VSS}
-T {UPPER LEG} 0 -1160 0 0 0.5 0.5 {}
-T {LOWER LEG} 400 -1160 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -1040 0 0 {name=R1 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -1070 0 1 {name=l1 lab=VOUT}
-C {devices/lab_pin.sym} 20 -1010 0 1 {name=l2 lab=upper_1}
-C {devices/lab_pin.sym} 0 -1040 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -920 0 0 {name=R2 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -950 0 1 {name=l4 lab=upper_1}
-C {devices/lab_pin.sym} 20 -890 0 1 {name=l5 lab=upper_2}
-C {devices/lab_pin.sym} 0 -920 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -800 0 0 {name=R3 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -830 0 1 {name=l7 lab=upper_2}
-C {devices/lab_pin.sym} 20 -770 0 1 {name=l8 lab=upper_3}
-C {devices/lab_pin.sym} 0 -800 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -680 0 0 {name=R4 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -710 0 1 {name=l10 lab=upper_3}
-C {devices/lab_pin.sym} 20 -650 0 1 {name=l11 lab=upper_4}
-C {devices/lab_pin.sym} 0 -680 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -560 0 0 {name=R5 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -590 0 1 {name=l13 lab=upper_4}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l14 lab=upper_5}
-C {devices/lab_pin.sym} 0 -560 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -440 0 0 {name=R6 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l16 lab=upper_5}
-C {devices/lab_pin.sym} 20 -410 0 1 {name=l17 lab=upper_6}
-C {devices/lab_pin.sym} 0 -440 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -320 0 0 {name=R7 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -350 0 1 {name=l19 lab=upper_6}
-C {devices/lab_pin.sym} 20 -290 0 1 {name=l20 lab=upper_7}
-C {devices/lab_pin.sym} 0 -320 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 -200 0 0 {name=R8 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l22 lab=upper_7}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l23 lab=FB}
-C {devices/lab_pin.sym} 0 -200 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -1040 0 0 {name=R9 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -1070 0 1 {name=l25 lab=FB}
-C {devices/lab_pin.sym} 420 -1010 0 1 {name=l26 lab=lower_1}
-C {devices/lab_pin.sym} 400 -1040 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -920 0 0 {name=R10 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -950 0 1 {name=l28 lab=lower_1}
-C {devices/lab_pin.sym} 420 -890 0 1 {name=l29 lab=lower_2}
-C {devices/lab_pin.sym} 400 -920 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -800 0 0 {name=R11 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -830 0 1 {name=l31 lab=lower_2}
-C {devices/lab_pin.sym} 420 -770 0 1 {name=l32 lab=lower_3}
-C {devices/lab_pin.sym} 400 -800 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -680 0 0 {name=R12 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -710 0 1 {name=l34 lab=lower_3}
-C {devices/lab_pin.sym} 420 -650 0 1 {name=l35 lab=lower_4}
-C {devices/lab_pin.sym} 400 -680 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -560 0 0 {name=R13 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -590 0 1 {name=l37 lab=lower_4}
-C {devices/lab_pin.sym} 420 -530 0 1 {name=l38 lab=lower_5}
-C {devices/lab_pin.sym} 400 -560 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -440 0 0 {name=R14 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -470 0 1 {name=l40 lab=lower_5}
-C {devices/lab_pin.sym} 420 -410 0 1 {name=l41 lab=lower_6}
-C {devices/lab_pin.sym} 400 -440 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -320 0 0 {name=R15 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -350 0 1 {name=l43 lab=lower_6}
-C {devices/lab_pin.sym} 420 -290 0 1 {name=l44 lab=lower_7}
-C {devices/lab_pin.sym} 400 -320 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 -200 0 0 {name=R16 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 420 -230 0 1 {name=l46 lab=lower_7}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 400 -200 0 0 {name=l48 lab=VSS}
-T {R1 to R16: W=0.69 L=182, about 86 kOhm each at 325 Ohm/sq.
-A leg is 690 kOhm and covers 1005 um2, just above the 1000 um2
-of the mismatch budget, so 1.38 MOhm draws 0.87 uA from 1.2 V.
-The narrow width keeps the substrate capacitance small. The pole
-at FB is near 2 MHz, against 0.8 MHz for 600 kOhm legs at W=1.41.} 800 -1040 0 0 0.25 0.25 {}
+T {LIPREG_DIVIDER} 20 -1100 0 0 0.6 0.6 {}
+T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
+T {FB is exactly half of VOUT. Both legs are eight equal units,
+interdigitated in layout, each leg at the 1000 um2 minimum.} 300 -1060 0 0 0.3 0.3 {}
+T {UPPER LEG} 320 -960 0 0 0.4 0.4 {}
+T {LOWER LEG} 720 -960 0 0 0.4 0.4 {}
+T {units W=0.69 L=182
+1.38 MOhm in all, 1 uA at 1.2 V
+tap pole near 2 MHz with its own
+substrate capacitance} 1000 -860 0 0 0.25 0.25 {}
+N 400 -890 400 -920 {}
+N 400 -830 400 -800 {}
+N 400 -770 400 -800 {}
+N 400 -710 400 -680 {}
+N 400 -650 400 -680 {}
+N 400 -590 400 -560 {}
+N 400 -530 400 -560 {}
+N 400 -470 400 -440 {}
+N 400 -410 400 -440 {}
+N 400 -350 400 -320 {}
+N 400 -290 400 -320 {}
+N 400 -230 400 -200 {}
+N 400 -170 400 -200 {}
+N 400 -110 400 -80 {}
+N 400 -50 400 -80 {}
+N 400 10 400 40 {}
+N 800 -890 800 -920 {}
+N 800 -830 800 -800 {}
+N 800 -770 800 -800 {}
+N 800 -710 800 -680 {}
+N 800 -650 800 -680 {}
+N 800 -590 800 -560 {}
+N 800 -530 800 -560 {}
+N 800 -470 800 -440 {}
+N 800 -410 800 -440 {}
+N 800 -350 800 -320 {}
+N 800 -290 800 -320 {}
+N 800 -230 800 -200 {}
+N 800 -170 800 -200 {}
+N 800 -110 800 -80 {}
+N 800 -50 800 -80 {}
+N 800 10 800 40 {}
+C {devices/iopin.sym} 120 -1000 0 0 {name=p1 lab=VOUT sim_pinnumber=1}
+C {devices/opin.sym} 120 -960 0 0 {name=p2 lab=FB sim_pinnumber=2}
+C {devices/iopin.sym} 120 -920 0 0 {name=p3 lab=VSS sim_pinnumber=3}
+C {sky130_fd_pr/res_high_po.sym} 400 -860 0 0 {name=R1 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -860 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -920 0 1 {name=l2 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 400 -800 0 1 {name=l3 sig_type=std_logic lab=upper_1}
+C {sky130_fd_pr/res_high_po.sym} 400 -740 0 0 {name=R2 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -740 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -800 0 1 {name=l5 sig_type=std_logic lab=upper_1}
+C {devices/lab_pin.sym} 400 -680 0 1 {name=l6 sig_type=std_logic lab=upper_2}
+C {sky130_fd_pr/res_high_po.sym} 400 -620 0 0 {name=R3 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -620 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -680 0 1 {name=l8 sig_type=std_logic lab=upper_2}
+C {devices/lab_pin.sym} 400 -560 0 1 {name=l9 sig_type=std_logic lab=upper_3}
+C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=R4 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -560 0 1 {name=l11 sig_type=std_logic lab=upper_3}
+C {devices/lab_pin.sym} 400 -440 0 1 {name=l12 sig_type=std_logic lab=upper_4}
+C {sky130_fd_pr/res_high_po.sym} 400 -380 0 0 {name=R5 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -380 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -440 0 1 {name=l14 sig_type=std_logic lab=upper_4}
+C {devices/lab_pin.sym} 400 -320 0 1 {name=l15 sig_type=std_logic lab=upper_5}
+C {sky130_fd_pr/res_high_po.sym} 400 -260 0 0 {name=R6 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -260 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -320 0 1 {name=l17 sig_type=std_logic lab=upper_5}
+C {devices/lab_pin.sym} 400 -200 0 1 {name=l18 sig_type=std_logic lab=upper_6}
+C {sky130_fd_pr/res_high_po.sym} 400 -140 0 0 {name=R7 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -140 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -200 0 1 {name=l20 sig_type=std_logic lab=upper_6}
+C {devices/lab_pin.sym} 400 -80 0 1 {name=l21 sig_type=std_logic lab=upper_7}
+C {sky130_fd_pr/res_high_po.sym} 400 -20 0 0 {name=R8 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 -20 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -80 0 1 {name=l23 sig_type=std_logic lab=upper_7}
+C {devices/lab_pin.sym} 400 40 0 1 {name=l24 sig_type=std_logic lab=FB}
+C {sky130_fd_pr/res_high_po.sym} 800 -860 0 0 {name=R9 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -860 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -920 0 1 {name=l26 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 800 -800 0 1 {name=l27 sig_type=std_logic lab=lower_1}
+C {sky130_fd_pr/res_high_po.sym} 800 -740 0 0 {name=R10 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -740 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -800 0 1 {name=l29 sig_type=std_logic lab=lower_1}
+C {devices/lab_pin.sym} 800 -680 0 1 {name=l30 sig_type=std_logic lab=lower_2}
+C {sky130_fd_pr/res_high_po.sym} 800 -620 0 0 {name=R11 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -620 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -680 0 1 {name=l32 sig_type=std_logic lab=lower_2}
+C {devices/lab_pin.sym} 800 -560 0 1 {name=l33 sig_type=std_logic lab=lower_3}
+C {sky130_fd_pr/res_high_po.sym} 800 -500 0 0 {name=R12 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -500 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -560 0 1 {name=l35 sig_type=std_logic lab=lower_3}
+C {devices/lab_pin.sym} 800 -440 0 1 {name=l36 sig_type=std_logic lab=lower_4}
+C {sky130_fd_pr/res_high_po.sym} 800 -380 0 0 {name=R13 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -380 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -440 0 1 {name=l38 sig_type=std_logic lab=lower_4}
+C {devices/lab_pin.sym} 800 -320 0 1 {name=l39 sig_type=std_logic lab=lower_5}
+C {sky130_fd_pr/res_high_po.sym} 800 -260 0 0 {name=R14 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -260 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -320 0 1 {name=l41 sig_type=std_logic lab=lower_5}
+C {devices/lab_pin.sym} 800 -200 0 1 {name=l42 sig_type=std_logic lab=lower_6}
+C {sky130_fd_pr/res_high_po.sym} 800 -140 0 0 {name=R15 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -140 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -200 0 1 {name=l44 sig_type=std_logic lab=lower_6}
+C {devices/lab_pin.sym} 800 -80 0 1 {name=l45 sig_type=std_logic lab=lower_7}
+C {sky130_fd_pr/res_high_po.sym} 800 -20 0 0 {name=R16 W=0.69 L=182 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 -20 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 -80 0 1 {name=l47 sig_type=std_logic lab=lower_7}
+C {devices/lab_pin.sym} 800 40 0 1 {name=l48 sig_type=std_logic lab=VSS}

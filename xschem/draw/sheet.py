@@ -4,6 +4,7 @@ NLVT = 'sky130_fd_pr/nfet_01v8_lvt.sym'
 PMOS = 'sky130_fd_pr/pfet_01v8.sym'
 PLVT = 'sky130_fd_pr/pfet_01v8_lvt.sym'
 RES = 'sky130_fd_pr/res_high_po_1p41.sym'
+RES_NARROW = 'sky130_fd_pr/res_high_po.sym'
 CAP = 'sky130_fd_pr/cap_mim_m3_1.sym'
 FETS = (NMOS, NLVT, PMOS, PLVT)
 
@@ -11,6 +12,7 @@ NMOS_PINS = {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)}
 PMOS_PINS = {'D': (20, 30), 'G': (-20, 0), 'S': (20, -30), 'B': (20, 0)}
 PINS = {NMOS: NMOS_PINS, NLVT: NMOS_PINS, PMOS: PMOS_PINS, PLVT: PMOS_PINS,
         RES: {'P': (0, -30), 'M': (0, 30), 'B': (-20, 0)},
+        RES_NARROW: {'P': (0, -30), 'M': (0, 30), 'B': (-20, 0)},
         CAP: {'c0': (0, -30), 'c1': (0, 30)}}
 
 # symbol texts as (template, x, y, rotation, flip, size)
@@ -19,11 +21,13 @@ FET_TEXT = [('{name}', 5, -30, 0, 1, 0.2), ('{model}', 30, -8.75, 2, 1, 0.2),
 SYMBOL_TEXT = {
     RES: [('{name}', 15, -27.5, 0, 0, 0.2), ('{model}', 15, -13.75, 0, 0, 0.2),
           ('R=0000', 15, 0, 0, 0, 0.2), ('{mult} * 1.41 / {L}', 15, 13.75, 0, 0, 0.2)],
+    RES_NARROW: [('{name}', 15, -27.5, 0, 0, 0.2), ('{model}', 15, -13.75, 0, 0, 0.2),
+                 ('R=0000', 15, 0, 0, 0, 0.2), ('{mult} * {W} / {L}', 15, 13.75, 0, 0, 0.2)],
     CAP: [('{name}', 15, -28.75, 0, 0, 0.2), ('{model}', 15, -11.25, 0, 0, 0.2),
           ('{W} / {L}', 15, 6.25, 0, 0, 0.2), ('MF={MF}', 17.5, 18.75, 0, 0, 0.2),
           ('C=0.000e-12', -7.5, 8.75, 0, 1, 0.2)],
 }
-BODY = {RES: (-20, -30, 8, 30), CAP: (-10, -30, 10, 30)}
+BODY = {RES: (-20, -30, 8, 30), RES_NARROW: (-20, -30, 8, 30), CAP: (-10, -30, 10, 30)}
 for fet in FETS:
     SYMBOL_TEXT[fet] = FET_TEXT
     BODY[fet] = (-20, -30, 20, 30)
@@ -108,10 +112,15 @@ class Sheet:
         return self._instance(symbol, x, y, flip, attributes,
                               dict(name=name, model=model, mult=mult, W=number(W), L=number(L), nf=nf))
 
-    def res(self, name, x, y, L, mult=1):
-        attributes = 'name=%s\nL=%s\nmodel=res_high_po_1p41\nspiceprefix=X\nmult=%d' % (name, number(L), mult)
-        return self._instance(RES, x, y, 0, attributes,
-                              dict(name=name, model='res_high_po_1p41', mult=mult, L=number(L)))
+    def res(self, name, x, y, L, mult=1, W=None):
+        """res_high_po_1p41, or res_high_po of width W."""
+        if W is None:
+            attributes = 'name=%s\nL=%s\nmodel=res_high_po_1p41\nspiceprefix=X\nmult=%d' % (name, number(L), mult)
+            return self._instance(RES, x, y, 0, attributes,
+                                  dict(name=name, model='res_high_po_1p41', mult=mult, L=number(L)))
+        attributes = 'name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=%d' % (name, number(W), number(L), mult)
+        return self._instance(RES_NARROW, x, y, 0, attributes,
+                              dict(name=name, model='res_high_po', mult=mult, W=number(W), L=number(L)))
 
     def cap(self, name, x, y, W, L, mf=1):
         attributes = 'name=%s model=cap_mim_m3_1 W=%s L=%s MF=%d spiceprefix=X' % (name, number(W), number(L), mf)

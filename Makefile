@@ -1,3 +1,4 @@
+.DELETE_ON_ERROR:
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -96,11 +96,17 @@ def divider():
                                                   (800, 'FB', 'VSS', 'lower')]):
         s.note(x - 80, y0 - 100, inner.upper() + ' LEG', 0.4)
         nets = [top] + ['%s_%d' % (inner, k) for k in range(1, units)] + [bottom]
+        above = None
         for k in range(units):
             r = s.res('R%d' % (leg * units + k + 1), x, y0 + k * pitch, 182, W=0.69)
             s.label(r['B'], 'VSS', 'L')
-            stub(s, r['P'], nets[k], dy=-30, side='R')
-            stub(s, r['M'], nets[k + 1], dy=30, side='R')
+            if above is None:
+                stub(s, r['P'], nets[k], dy=-30, side='R')
+            else:
+                s.wire(above, r['P'])
+                s.label((x, (above[1] + r['P'][1]) // 2), nets[k], 'R')
+            above = r['M']
+        stub(s, above, nets[-1], dy=30, side='R')
     s.note(1000, y0, 'units W=0.69 L=182\n'
                      '1.38 MOhm in all, 1 uA at 1.2 V\n'
                      'tap pole near 2 MHz with its own\n'

@@ -15,10 +15,19 @@ for drain headroom in the pair} 300 -120 0 0 0.25 0.25 {}
 T {gate sink falls as N1 rises
 so the stage is non-inverting} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
-T {56 uA on N2 while CAL is high
-equal to the gate sink at 1 mA
-so the calibration trips
-at the operating point} 1120 -650 0 0 0.25 0.25 {}
+T {PU 14 x 4 uA = 56 uA on N2 while CAL is high
+near the gate sink at 1 mA, which is
+63 uA at ss_cold, 56 at tt and 40 at ff_hot,
+so the calibration trips at the operating point
+PU takes its gate from PR, not PB, because
+N2 swings rail to rail and PU would kick PB} 1120 -680 0 0 0.25 0.25 {}
+T {CAL LOAD BIAS} 1740 -880 0 0 0.4 0.4 {}
+T {PC: 4 uA from PB, on only while CAL is high
+NM, NR: 1:1 NMOS mirror
+PR: one PU unit as the diode
+W=4 L=2 units at 4 uA run at the
+VSG of the W=2 L=4 PB units at 1 uA
+PS W=6 leaves PU saturated at ss, 0 C, 1.62 V} 2160 -680 0 0 0.25 0.25 {}
 T {SWITCH DRIVE} 1400 -880 0 0 0.4 0.4 {}
 N 260 -800 1640 -800 {}
 N 260 -160 1640 -160 {}
@@ -59,6 +68,24 @@ N 1480 -580 1480 -480 {}
 N 1480 -480 1480 -380 {}
 N 1480 -480 1440 -480 {}
 N 1520 -480 1560 -480 {}
+N 1740 -800 2100 -800 {}
+N 1740 -160 2100 -160 {}
+N 1800 -730 1800 -800 {}
+N 1800 -700 1800 -730 {}
+N 1800 -670 1800 -590 {}
+N 1800 -560 1880 -560 {}
+N 1800 -530 1800 -420 {}
+N 1800 -420 1800 -330 {}
+N 1800 -420 1860 -420 {}
+N 1800 -300 1800 -270 {}
+N 1800 -270 1800 -160 {}
+N 2040 -730 2040 -800 {}
+N 2040 -700 2040 -730 {}
+N 2040 -670 2040 -500 {}
+N 2040 -500 2040 -330 {}
+N 2040 -500 2100 -500 {}
+N 2040 -300 2040 -270 {}
+N 2040 -270 2040 -160 {}
 C {devices/iopin.sym} 120 -1000 0 0 {name=p1 lab=VIN sim_pinnumber=1}
 C {devices/iopin.sym} 120 -960 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 100 -920 0 0 {name=p3 lab=N1 sim_pinnumber=3}
@@ -127,10 +154,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l4 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 600 -440 0 1 {name=l5 sig_type=std_logic lab=C}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=PU
-L=4
-W=2
+L=2
+W=4
 nf=1
-mult=56
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -142,7 +169,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=PS
 L=0.15
-W=1
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -154,7 +181,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -700 0 0 {name=l6 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 980 -700 0 0 {name=l6 sig_type=std_logic lab=PR}
 C {devices/lab_pin.sym} 980 -560 0 0 {name=l7 sig_type=std_logic lab=CALN}
 C {devices/lab_pin.sym} 1120 -560 0 1 {name=l8 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 980 -630 0 0 {name=l9 sig_type=std_logic lab=P}
@@ -189,3 +216,83 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1440 -480 0 0 {name=l11 sig_type=std_logic lab=CAL}
 C {devices/lab_pin.sym} 1560 -480 0 1 {name=l12 sig_type=std_logic lab=CALN}
+C {devices/lab_pin.sym} 1740 -800 0 0 {name=l13 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1740 -160 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -700 0 0 {name=PC
+L=4
+W=2
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 -700 0 0 {name=l15 sig_type=std_logic lab=PB}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -560 0 0 {name=SC
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 -560 0 0 {name=l16 sig_type=std_logic lab=CALN}
+C {devices/lab_pin.sym} 1880 -560 0 1 {name=l17 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -300 0 0 {name=NM
+L=4
+W=2
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 -300 0 0 {name=l18 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1860 -420 0 1 {name=l19 sig_type=std_logic lab=NG}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -300 0 0 {name=NR
+L=4
+W=2
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2000 -300 0 0 {name=l20 sig_type=std_logic lab=NG}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 -700 0 0 {name=PR
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2000 -700 0 0 {name=l21 sig_type=std_logic lab=PR}
+C {devices/lab_pin.sym} 2100 -500 0 1 {name=l22 sig_type=std_logic lab=PR}

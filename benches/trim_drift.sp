@@ -31,7 +31,9 @@ xpass vin 0 vout n2 cal high lipreg_pass
 xdiv vout fbdiv 0 lipreg_divider
 xlatch vin 0 n2 0 cal cmp lipreg_latch
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
-iload vout 0 {iload}
+* A resistive load lets VOUT rest at 0 V in the CAL operating points, as in
+* the whole circuit. A current source would pull it below VSS.
+rload vout 0 {1.2/iload}
 
 .control
 save v(vout) v(n2) v(vin)

@@ -16,17 +16,16 @@ T {gate sink falls as N1 rises
 so the stage is non-inverting} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
 T {PU 14 x 4 uA = 56 uA on N2 while CAL is high
-near the gate sink at 1 mA, which is
-63 uA at ss_cold, 56 at tt and 40 at ff_hot,
-so the calibration trips at the operating point
-PU takes its gate from PR, not PB, because
-N2 swings rail to rail and PU would kick PB} 1120 -680 0 0 0.25 0.25 {}
+between the gate sinks at 1 mA (40 uA at ff_hot,
+56 at tt, 63 at ss_cold), so the search trips
+within 0.6 mV of the 1 mA operating point
+PU takes its gate from PR, not PB, because N2
+swings rail to rail and a PU on PB kicked the tail} 1120 -680 0 0 0.25 0.25 {}
 T {CAL LOAD BIAS} 1740 -880 0 0 0.4 0.4 {}
 T {PC: 4 uA from PB, on only while CAL is high
 NM, NR: 1:1 NMOS mirror
 PR: one PU unit as the diode
-W=4 L=2 units at 4 uA run at the
-VSG of the W=2 L=4 PB units at 1 uA
+W=4 L=2 units at 4 uA keep PU small
 PS W=6 leaves PU saturated at ss, 0 C, 1.62 V} 2160 -680 0 0 0.25 0.25 {}
 T {SWITCH DRIVE} 1400 -880 0 0 0.4 0.4 {}
 N 260 -800 1640 -800 {}

@@ -5,16 +5,13 @@ V {}
 S {}
 E {}
 T {LIPREG_STAGE1} 20 -1100 0 0 0.6 0.6 {}
-T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {tail 4 uA in four W=2 reference units
 one W=8 device gives 26 % less
 from the narrow-width effect} 960 -760 0 0 0.25 0.25 {}
-T {pfet_01v8_lvt pair, well on VIN
-body effect lifts S by 0.2 V at ff, 85 C
-for M2 drain headroom
-tail keeps 0.36 V at ss, 0 C, 1.62 V
+T {pfet_01v8_lvt pair, well on S
+for tail headroom at 1.62 V
 gm1 about 35 uS at 2 uA a side
-W*L for 3 sigma offset inside 12 mV} 960 -640 0 0 0.25 0.25 {}
+W*L for 3 sigma offset inside 12 mV} 960 -620 0 0 0.25 0.25 {}
 T {FB on the diode side, N1 follows FB} 960 -430 0 0 0.25 0.25 {}
 T {L=8 for output resistance
 A1 above 45 dB} 960 -280 0 0 0.25 0.25 {}
@@ -22,6 +19,8 @@ N 260 -800 900 -800 {}
 N 260 -160 900 -160 {}
 N 600 -700 600 -730 {}
 N 600 -730 600 -800 {}
+N 420 -540 420 -570 {}
+N 780 -540 780 -570 {}
 N 600 -670 600 -620 {}
 N 420 -620 600 -620 {}
 N 600 -620 780 -620 {}
@@ -128,5 +127,3 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 360 -420 0 0 {name=l7 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 840 -420 0 1 {name=l8 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 420 -540 0 1 {name=l9 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 780 -540 0 0 {name=l10 sig_type=std_logic lab=VIN}

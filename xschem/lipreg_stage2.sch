@@ -21,10 +21,10 @@ M9, M10 W=0.5 and x10 rather than x14
 lift the C pole, which sits near
 the inner loop crossover at 50 uA} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
-T {PU 14 x 4 uA = 56 uA on N2 while CAL is high
-between the gate sinks at 1 mA (40 uA at ff_hot,
-56 at tt, 63 at ss_cold), so the search trips
-within 0.6 mV of the 1 mA operating point
+T {PU 12 x 4 uA = 48 uA on N2 while CAL is high
+between the gate sinks at 1 mA (44 uA at ff_hot,
+49 at tt, 52 at ss_cold), so the search trips
+near the 1 mA operating point
 PU takes its gate from PR, not PB, because N2
 swings rail to rail and a PU on PB kicked the tail} 1120 -680 0 0 0.25 0.25 {}
 T {CAL LOAD BIAS} 1740 -880 0 0 0.4 0.4 {}
@@ -162,7 +162,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=PU
 L=2
 W=4
 nf=1
-mult=14
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {LIPREG_STAGE1} 20 -1100 0 0 0.6 0.6 {}
-T {typed out by xschem/draw/draw_leaves.py} 20 -1062 0 0 0.2 0.2 {}
 T {tail 4 uA in four W=2 reference units
 one W=8 device gives 26 % less
 from the narrow-width effect} 960 -760 0 0 0.25 0.25 {}

@@ -88,12 +88,15 @@ With the pass device at W=40 um, VOUT fell to 1.157 V at 2 mA, ss, 0 C, 1.62 V
 (`signoff sim signoff/lipreg.toml startup`), with the gate at 0.20 V and n2 at
 the second stage's floor. W=80 um holds the output.
 
-Phase margin at ff_hot and 50 uA (open)
----------------------------------------
+Phase margin at ff_hot and 50 uA
+--------------------------------
 
-The loop bench gives 41.1 degrees at ff_hot and 50 uA against 45. The worst
-crossing is the inner loop's, near 5.4 MHz. Attempts, each run with
-`signoff sim signoff/lipreg.toml loop` on the schematic at all three corners:
+The first cut gave 40.4 degrees at ff_hot and 50 uA against 45, on the
+schematic with estimated wire loads, and 37.1 degrees once the core was drawn
+and extracted (`signoff sim signoff/lipreg.toml loop --corner ff_hot --at
+iload=50u`). The worst crossing is the inner loop's, near 5.4 MHz. The first
+four attempts, each run with `signoff sim signoff/lipreg.toml loop` on the
+schematic at all three corners:
 
 - M10:M9 from 14 to 12: 46.2 degrees at ff_hot, but the gate sink can no longer
   carry 2 mA at ss_cold. With the second-stage bias raised from 10 to 11 uA to
@@ -104,9 +107,107 @@ crossing is the inner loop's, near 5.4 MHz. Attempts, each run with
   own pole limits the outer loop at high frequency and helps here.
 - Replica ratio 30: 42.3 degrees at ff_hot.
 
-The row stays pending. The sign-off run of the final leaves reads 40.4 degrees
-there (41.1 degrees with the hand-written reference netlist, whose multi-finger
-devices carried larger drain areas).
+The cause was the replica's current ratio. A single W=3.2 um L=0.15 um replica
+against W=4 um fingers ran at a ratio of 47 at ff_hot, 1.98 V and 50 uA and
+18.6 at 1.62 V, from the drain-induced barrier lowering of the short pass
+device, so M9 carried only 68 nA and the pole at C sat near the 5.4 MHz
+crossing. Further attempts, in plain ngspice decks with the kit's corner files
+outside the repository, worst figure at 50 uA:
+
+- replica of one W=4 um L=0.15 um unit (ratio 20): 45.0 degrees at ff_hot,
+  and ss_cold lost regulation at 2 mA with the sink at its limit;
+- pass device of 40 units W=5 um L=0.25 um with a two-unit replica: 56.9 at
+  ff_hot, 47.6 at ss_cold and 40.2 at ss_cold_lowrc (the Miller switch note
+  below);
+- the same with the LVT Miller switch: 57.3 at ff_hot, 69.3 at ss_cold, but
+  only 28.9 dB of supply rejection at ss_cold and 2 mA;
+- 66 units W=4 um L=0.2 um with a three-unit replica: 49.3 at ff_hot, and
+  56.6 with M9 and M10 at W=0.5 um;
+- Rm from half to six times and Cm from 8 to 15 pF each moved the 50 uA
+  margin by 2 degrees or less.
+
+The fix is a pass device of 48 units W=4 um L=0.2 um with a replica of two of
+the same units (ratio 24, between about 15 and 24 over the supply range), a
+stage-2 bias of 15 uA with M5 at W=3 um, M9 and M10 at W=0.5 um and a ratio of
+10, and the LVT Miller switch. The schematic then gives 61.9 degrees and the
+extracted core 54.7 degrees at ff_hot and 50 uA.
+
+Phase margin lost to stage-2 wiring
+-----------------------------------
+
+The first extraction of the drawn core gave 31.2 degrees at ff_hot and 50 uA,
+against 43.2 with the wiring capacitance removed (first-cut leaves). About
+19 fF sat from C to ground, 6.9 fF coupled the parallel C and N2 tracks and
+N2 ran a long track to the spine. C is the sensitive node, because at 50 uA
+M9 carries little current and C's pole lies near the crossover (about 2.5
+degrees for every 10 fF). C and N2 now take the inner stripes of XIB and XM10,
+C has the lowest track with an empty track beside it and VSS between C and
+N2. Result 37.1 degrees with the first-cut leaves (`signoff sim
+signoff/lipreg.toml loop --corner ff_hot --at iload=50u`).
+
+Miller switch off at the slow corner
+------------------------------------
+
+At ss, 0 C, 1.62 V and 50 uA n1 sits at 0.76 V, and the NMOS of the Miller
+switch conducted only 18 uS, so 55 kOhm stood in series with the 3.5 kOhm Rm
+and the loop lost 30 degrees of phase between 1 and 5 MHz. This caused the
+11.9 degrees of the no-load point at ss_cold_lowrc and explains the weaker-M5
+attempt above, where n1 rose. The switch's NMOS is now an nfet_01v8_lvt of
+W=4 um. The no-load point at ss_cold_lowrc rose to 35.8 degrees
+(`signoff sim sim/crossings.toml loop --corner ss_cold_lowrc --at
+iload=50u`, schematic).
+
+Stage-2 bias raised without widening M5
+---------------------------------------
+
+With Ib at 15 uA and M5 kept at W=2 um, n1 climbed to 0.79 to 0.83 V at 50 uA
+and the first stage's output device left saturation. The loop bench still
+read 63 degrees, but VOUT sat at 1.2346 V and `startup --corner ff_hot --at
+iload=50u` failed at 1.2291 V. M5 is now W=3 um. The loop bench alone does not
+see a lost operating point, so every loop change is checked on the start-up
+bench too.
+
+Calibration search oscillating on the bias line
+-----------------------------------------------
+
+With RM held at VREF, the trim bench at ff_hot still ended at code 14 (-4.03
+mV) where 15 or 16 is right. RM stayed at 0.6000 to 0.6003 V, so the leak was
+gone, but during the trials of codes 16 and 15 n2 swung rail to rail with a
+period of about 1.5 us and PB moved between 0.80 and 0.89 V. The 56 pull-up
+units on PB kicked the 1 uA PB diode through their gate-drain charge, which
+moved the tail and the stage-2 bias. The pull-up is now mirrored from its own
+diode PR, fed by a 4 uA copy of PB that is on only while CAL is high. The
+search then ends at code 16 with +1.69 mV (`signoff sim signoff/lipreg.toml
+trim --corner ff_hot --samples 0`, schematic).
+
+Calibration pull-up in triode at ss_cold
+----------------------------------------
+
+Units of W=2 um L=4 um at 4 uA each need a VSG of 1.5 V and went into triode
+at ss, 0 C, 1.62 V, and the W=1 um switch PS dropped about 0.4 V, so the
+pull-up gave 39.7 uA instead of 56 uA at the trip point (operating-point scan
+of the draft, outside the repository). Units of W=4 um L=2 um and PS at W=6 um
+give 52.0, 54.4 and 56.1 uA at ss_cold, tt and ff_hot.
+
+Pair well on VIN costs supply rejection
+---------------------------------------
+
+At ff_hot the pair's common source sits at 0.84 V with the well on S, so M2
+keeps only 0.12 to 0.17 V and the first stage's gain falls to 12.5 at 50 uA.
+Tying the well to VIN lifts S by 0.2 V and narrowed the load regulation at
+ff_hot from 9.0 to 3.3 mV, but the supply rejection at 10 kHz fell to 39.2,
+37.8 and 40.2 dB at tt, ss_cold and ff_hot against 55.1, 52.5 and 56.4 dB with
+the well on S (`signoff sim signoff/lipreg.toml psrr`, schematic with the
+final stage 2). That leaves under 2 dB to the 36 dB limit before extraction
+and mismatch, so the well stays on S and the regulation at ff_hot is held by
+the row regulation_mismatch instead.
+
+Trim drift bench load below VSS
+-------------------------------
+
+The trim_drift bench's current-source load pulled VOUT below VSS in the
+operating points with CAL high, which the whole circuit never does. The load
+is now a resistor, and the figures moved by about 0.05 mV.
 
 res_high_po and nfet_01v8 corners
 ---------------------------------
@@ -186,3 +287,36 @@ In benches/cosim_ctrl.sp, a stand-in comparator that is high below code 9
 ended the search at 8, because the search keeps the largest code for which
 CMP is still high. The stand-in's threshold is now half a step past the
 target (9.5), and the search ends at 9 (`make checks`).
+
+Overlapping labels in the typed divider sheet
+---------------------------------------------
+
+The first divider sheet from the typing script placed the labels of two
+joined unit ends on one point, which xschem reports as overlapped instances
+and exits with code 10, while still writing the netlist. The Makefile then
+kept the file. The script now joins the units by a wire with one label, and
+the Makefile deletes a target whose recipe fails.
+
+Layout of the core
+------------------
+
+Each was seen in `signoff extract signoff/lipreg_erramp.toml` or `signoff run
+signoff/lipreg_erramp.toml` while the script was written.
+
+- The pair's n-well ring was tied to the leaf's own net S instead of the
+  core's stage1 S and floated in LVS. The ring now takes its net through the
+  port map.
+- The feedforward pair was drawn at W=20 um, because the generator's w is the
+  width of one finger. The device table gives the finger width.
+- KLayout's capm.2b_a (1.2 um from a MIM's bottom plate to other metal 3) and
+  Magic's capm.11 (1.34 um) fired on channel tracks beside the capacitors.
+  Each MIM keeps 0.9 um more margin.
+- Very short metal-2 straps between via1 and via2 pads left a notch under
+  0.14 um. Short straps are drawn as wide as the vias.
+- A script procedure named snap hid Magic's own snap command, which the MIM
+  generator calls. It was renamed.
+- Magic 8.3.629 crashes (exit 139) when HOME is unset, so the Makefile gives
+  it build/layout as HOME.
+- With XCH last in the capacitor band, the H track ran the full width beside
+  FO (19.7 fF) and RM beside GF (19.5 fF). XCH now sits next to the spine and
+  the band's tracks have an explicit order, which leaves under 1 fF on both.

@@ -57,10 +57,15 @@ set devices {
     stage2  XM5   nlvt  3    2     1  1  {C N1 VSS VSS}
     stage2  XM9   nfet  0.5  0.5   1  1  {C C VSS VSS}
     stage2  XM10  nfet  0.5  0.5  10  1  {VSS C N2 VSS}
-    stage2  XPU   pfet  2    4     8  7  {P PB VIN VIN}
-    stage2  XPS   pfet  1    0.15  1  1  {N2 CALN P VIN}
+    stage2  XPU   pfet  4    2     6  2  {P PR VIN VIN}
+    stage2  XPS   pfet  2    0.15  1  3  {N2 CALN P VIN}
     stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
     stage2  XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
+    stage2  XPC   pfet  2    4     4  1  {PC PB VIN VIN}
+    stage2  XSC   pfet  1    0.15  1  1  {NG CALN PC VIN}
+    stage2  XNM   nfet  2    4     4  1  {NG NG VSS VSS}
+    stage2  XNR   nfet  2    4     4  1  {PR NG VSS VSS}
+    stage2  XPR   pfet  4    2     1  1  {PR PR VIN VIN}
 
     ffwd    XT    pfet  2    4     2  1  {S PB VIN VIN}
     ffwd    XM1   plvt  5    1     2  1  {FD FB S S}
@@ -500,19 +505,24 @@ foreach name {XM1 XM2 XT XM3 XM4 XRX XXS XMF XBR2 XBR3 XRS XBR XBA XBD XCIP XCIN
 end_band
 
 # STAGE 2
+# The CAL load has a band of its own below the gain stage: its W=4 units
+# stand higher than any device there and would raise that channel, which
+# lengthens every strap of C. XPC comes first, next to the spine, which keeps
+# its tap on PB short; the pull-up's halves flank their diode XPR. PR runs
+# between VSS and VIN, and VIN takes the top track, right under the stripes
+# of C in XIB.
 band
-place stage2 XPU 0 3
-end_band
-
-band
-place stage2 XPU 4 6
-end_band
+foreach name {XPC XSC XNM XNR} { place stage2 $name }
+place stage2 XPU 0 0
+place stage2 XPR
+place stage2 XPU 1 1
+end_band 0.6 {stage2.PC stage2.NG stage2.CALN stage2.P PB VSS stage2.PR VIN}
 
 # C takes the odd stripes of XIB, the last one next to XM9, and N2 the
 # inner stripes of XM10; C has the lowest track with empty ones beside it.
 # At 50 uA each 10 fF on C costs about 2.5 degrees of phase margin in the
-# inner loop. The band ends nearly 70 um short of the core's right edge, room
-# for the CAL load's bias devices after XCIN.
+# inner loop. XPS is three W=2 units: one of W=6 would raise the channel
+# above XM5, and fingers of L=0.15 take alternating gate contacts.
 band
 foreach name {XIB XM9 XM5 XM10 XPS XCIP XCIN} { place stage2 $name }
 end_band 0.6 {stage2.C - VSS N2}

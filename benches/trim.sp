@@ -35,13 +35,10 @@ vconductance conductance 0 pwl(0 {iload/1.2} 84u {iload/1.2} 85u {50u/1.2} 121u 
 bload vout 0 i = v(vout) * v(conductance)
 
 .control
-save v(vout) v(done) i(vin) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
-+ v(xdut.xcore.xcm.rm)
-+ @m.xdut.xcore.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
-+ @m.xdut.xcore.xs1.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
-foreach unit xu0_0 xu1_0 xu1_1 xu2_0 xu2_1 xu2_2 xu2_3 xu3_0 xu3_1 xu3_2 xu3_3 xu3_4 xu3_5 xu3_6 xu3_7 xu4_0 xu4_1 xu4_2 xu4_3 xu4_4 xu4_5 xu4_6 xu4_7 xu4_8 xu4_9 xu4_10 xu4_11 xu4_12 xu4_13 xu4_14 xu4_15
-  save @m.xdut.xcore.xdac.{$unit}.msky130_fd_pr__nfet_01v8[id]
-end
+* RM is read by its name in the extracted core, where the leaf's net rm of
+* xcm becomes xcm_rm.
+save v(vout) v(done) v(vin) i(vin) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
++ v(xdut.xcore.xcm_rm)
 tran 20n 140u
 
 * EVENTS
@@ -57,8 +54,8 @@ meas tran vout_reenable avg v(vout) from=132u to=139.5u
 meas tran supply_current avg i(vin) from=77u to=83.5u
 
 * RM WHILE THE RE-ENABLE SEARCHES
-meas tran rm_low min v(xdut.xcore.xcm.rm) from=91.5u to=119u
-meas tran rm_high max v(xdut.xcore.xcm.rm) from=91.5u to=119u
+meas tran rm_low min v(xdut.xcore.xcm_rm) from=91.5u to=119u
+meas tran rm_high max v(xdut.xcore.xcm_rm) from=91.5u to=119u
 
 * CODES
 let half = 0.8
@@ -75,18 +72,19 @@ meas tran re0 find v(xdut.t0) at=139u
 let code = 16 * (cal4 gt half) + 8 * (cal3 gt half) + 4 * (cal2 gt half) + 2 * (cal1 gt half) + (cal0 gt half)
 let code_reenable = 16 * (re4 gt half) + 8 * (re3 gt half) + 4 * (re2 gt half) + 2 * (re1 gt half) + (re0 gt half)
 
-* STEP OF THIS CORNER AND SAMPLE
-* Moving one unit between the mirror sides moves twice its current at N1,
-* so one code is 2 I_unit / gm1 at the input and twice that at VOUT. The unit
-* current and gm1 are read at code 16 in the closed loop.
-meas tran gm_left find @m.xdut.xcore.xs1.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] at=29u
-meas tran gm_right find @m.xdut.xcore.xs1.xm2.msky130_fd_pr__pfet_01v8_lvt[gm] at=29u
-let unit_sum = 0
-foreach unit xu0_0 xu1_0 xu1_1 xu2_0 xu2_1 xu2_2 xu2_3 xu3_0 xu3_1 xu3_2 xu3_3 xu3_4 xu3_5 xu3_6 xu3_7 xu4_0 xu4_1 xu4_2 xu4_3 xu4_4 xu4_5 xu4_6 xu4_7 xu4_8 xu4_9 xu4_10 xu4_11 xu4_12 xu4_13 xu4_14 xu4_15
-  meas tran unit_current find @m.xdut.xcore.xdac.{$unit}.msky130_fd_pr__nfet_01v8[id] at=29u
-  let unit_sum = unit_sum + unit_current
+* STEP OF THIS CORNER
+* The extracted core's devices are renumbered, so gm1 and the unit current
+* cannot be probed here. The step is the trim_span bench's step_mv on the
+* extracted core at the corner of the same supply (tt 2.81, ss_cold 2.66,
+* ff_hot 3.08 mV); the crossing corners take the value of their supply.
+meas tran supply find v(vin) at=29u
+let step_mv = 2.81
+if supply < 1.7
+  let step_mv = 2.66
 end
-let step_mv = 1000 * 4 * (unit_sum / 31) / (0.5 * (gm_left + gm_right))
+if supply > 1.9
+  let step_mv = 3.08
+end
 
 * FIGURES
 let vout_err_pre_mv = 1000 * (vout_pre - 1.2)

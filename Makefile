@@ -25,7 +25,6 @@ checks: netlists
 	  ngspice -b benches/$$deck.sp > build/checks/$$deck.log 2>&1 || exit 1; grep ' = ' build/checks/$$deck.log; done
 
 # Shortest bench of each block at the crossings of the ranges, outside sign-off.
-# The table in doc/crossings.rst is copied from build/crossings/*.log.
 CROSSING_CORNERS := tt ss_cold ff_hot ff_hot_lowvin ss_cold_lowrc ff_hot_highrc
 CROSSING_BENCHES := tail trim_span loop psrr step startup
 crossings: netlists
@@ -37,6 +36,7 @@ crossings: netlists
 	    head -n 3 build/crossings/$$bench.$$corner.log; done; done
 	$(SIGNOFF) sim sim/crossings.toml psrr --corner ss_cold --at iload=2m > build/crossings/psrr.ss_cold_2m.log 2>&1
 	head -n 1 build/crossings/psrr.ss_cold_2m.log
+	$(PYTHON) sim/crossings_table.py build/crossings > doc/crossings.rst
 
 test: netlists
 	$(PYTHON) -m pytest tests -q

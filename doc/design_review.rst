@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and later by a second reading of the plan. The
-table keeps each failing case, its fix and the test or run that covers it.
-Results are from the sign-off run of this revision
-(``signoff run signoff/lipreg.toml``, every analog block as its schematic,
-corners tt, ss_cold and ff_hot) unless a row names another run.
+first cut was then reviewed again (findings 10 to 19). The table keeps each
+failing case, its fix and the test or run that covers it. Results are from
+the sign-off run of this revision (``signoff run signoff/lipreg.toml``, the
+error amplifier core extracted from its layout, the pass device, divider and
+latch as schematics, corners tt, ss_cold and ff_hot) unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,18 +29,21 @@ corners tt, ss_cold and ff_hot) unless a row names another run.
        plate on VOUT.
      - loop bench at 50 uA, 1 mA and 2 mA at every corner, no-load point
        printed; step bench with a 10 uA kick of 100 ns edges
-     - Phase margin 40.4 to 114 degrees, worst at ff_hot and 50 uA, which is
-       pending. No-load points 20 to 47 degrees. After the kick VOUT recovers
-       with no second extreme above 20 uV (kick_decay 0) at every corner. A first draft with the
-       gate at 32 kOhm and 0.6 pF rang at 50 uA (doc/failures.rst).
+     - Phase margin 56.1 to 92.7 degrees, worst at ff_hot and 50 uA. After the
+       kick VOUT recovers with no second extreme above 20 uV at every corner.
+       A first draft with the gate at 32 kOhm and 0.6 pF rang at 50 uA, and
+       the first cut missed 45 degrees at ff_hot (doc/failures.rst).
    * - 2. A return ratio taken at the divider tap can pass a loop that
        oscillates.
      - serious
      - Double injection between n2 and the pass gate. The margin is the worst
        over every unity crossing. Gain margin of at least 10 dB.
      - loop bench, scripts/loopgain.py with its tests; the planted Rm fault
-     - Gain margin 11.9 dB or more. The planted fault with Rm three times too
-       large is not built yet and stands in signoff/pending.
+     - Gain margin 14.5 dB or more. The planted fault with Rm three times too
+       large is not built yet. With the loop of this revision, Rm three times
+       too large still leaves 58.6 degrees and ten times 50.7 degrees at 50 uA
+       on the schematic, so that fault cannot fail phase_margin and needs
+       another target.
    * - 3. The feedforward current is set by the untrimmed offset of the Av*
        pair.
      - serious
@@ -46,8 +51,8 @@ corners tt, ss_cold and ff_hot) unless a row names another run.
        triode NMOS pair. The gate is reset while CAL is high and for about
        9 us after.
      - iq with 10 samples; the trim bench's supply current
-     - 20.9 to 23.3 uA at no load. Two earlier bias networks read up to
-       320 uA and 34 uA (doc/failures.rst).
+     - 26.3 to 28.6 uA at no load over 10 samples at tt. Two earlier bias
+       networks read up to 320 uA and 34 uA (doc/failures.rst).
    * - 4. One clock cycle per decision is too short for n1, and a plain SAR
        leaves a residual of zero to one step.
      - serious
@@ -58,17 +63,15 @@ corners tt, ss_cold and ff_hot) unless a row names another run.
      - trim bench at tt printing the final code beside the code that the
        error before trim implies (16 less the error over the 2.78 mV step of
        trim_span at tt); cal_error at every corner
-     - At tt the final code is the rounded implied code in 8 of 10 samples.
-       Samples 2 and 10 read 16 for 16.58 and 15 for 15.87, within one step
-       (the implied code takes the nominal step, not the sample's own). Error after calibration -2.4 to
-       +1.3 mV at tt and -6.9 to +2.7 mV over the corners. At ff_hot the codes
-       sit about half a step low, and sample 2 lost its MSB (14 for 16.1).
+     - Error after calibration -2.0 to +1.3 mV over the three corners with 10
+       samples each. See findings 12 and 13 for the code against the implied
+       code.
    * - 5. The error before trim cannot come from the same mismatch sample.
      - moderate
      - keep input. An enable with keep high closes the loop at the held code
        10000b. The trim register is reset by rst_n alone.
      - trim bench, both figures from one run and one sample
-     - Error before trim -1.9 to +7.0 mV at 1 mA, printed for every sample.
+     - Error before trim -2.1 to +3.7 mV at 1 mA, printed for every sample.
        The reset test of the controller is not built yet.
    * - 6. The divider tap adds a pole to both paths.
      - moderate
@@ -98,7 +101,103 @@ corners tt, ss_cold and ff_hot) unless a row names another run.
        the project rows trim_drift_warmed and trim_drift_cooled.
      - trim_drift bench, 10 samples at tt: search at one end of the range,
        error at the other, same netlist and sample
-     - 2.4 mV at 85 C with the code found at 0 C, -2.1 mV at 0 C with the
-       code found at 85 C. Error before trim spans -1.9 to +7.0 mV at the
-       output (about 3.5 mV at the input) over 30 samples, so the 12 mV case
-       lies beyond the samples run.
+     - 1.9 mV at 85 C with the code found at 0 C, 1.4 mV at 0 C with the
+       code found at 85 C. Error before trim spans -2.1 to +3.7 mV at the
+       output over 30 samples, so the 12 mV case lies beyond the samples run.
+   * - 10. During a search that follows a disable, the floating Rm-Cm node
+       (RM) sits below VSS and the open Miller switch draws current from n1
+       (ff_hot, code 14 where 15 is right).
+     - serious
+     - RM held at VREF by an NMOS while CAL is high. The same run also showed
+       the search oscillating through the calibration pull-up, which kicked
+       PB. The pull-up now has its own bias (doc/failures.rst).
+     - trim bench: a 1 us disable at 50 uA and a second search in the same
+       transient, RM printed; project row cal_error_reenable at every corner
+       with 10 samples
+     - RM 0.588 to 0.603 V during the second search. The second search ends
+       at the code of the first in all 30 samples. Error after it -2.0 to
+       +1.3 mV.
+   * - 11. The phase margin at ff_hot and 50 uA rises and falls with VIN,
+       because the short pass device's DIBL raises the replica ratio.
+     - serious
+     - Pass device of 48 units W=4 um L=0.2 um and a replica of two of the
+       same units (ratio 24), stage-2 bias 15 uA, M9 and M10 at W=0.5 um with
+       a ratio of 10, LVT Miller switch. Seven attempts are recorded in
+       doc/failures.rst.
+     - loop bench at every corner and load; loop at ff_hot_lowvin and
+       ff_hot_highrc in the crossings run (doc/crossings.rst)
+     - 56.1 degrees at ff_hot and 50 uA, 65.0 at ff_hot_lowvin and 60.9 at
+       ff_hot_highrc, all on the extracted core. The stretch of 60 degrees is
+       missed at ff_hot.
+   * - 12. The calibration can leave the output further from 1.2 V than no
+       trim.
+     - serious
+     - The causes found were the leak of finding 10, the search oscillating
+       on PB and the pull-up of finding 13. The trim bench prints the final
+       code and the code implied by the error before trim over the corner's
+       own step (trim_span on the extracted core at the same supply).
+     - trim bench at every corner with 10 samples
+     - The final code lies -0.66 to +0.43 codes from the implied code in all
+       30 samples, so every error after calibration is within one step of
+       zero. Error after calibration -2.0 to +1.3 mV, before trim -2.1 to
+       +3.7 mV.
+   * - 13. The fixed calibration pull-up matches the gate sink at 1 mA only at
+       tt.
+     - moderate
+     - The sink at 1 mA follows the pass device's VDS, which a copy of the
+       bias cannot follow without a 1.2 V reference, so the term is budgeted.
+       The pull-up is 12 units of 4 uA (48 uA), between the sinks of 44, 49
+       and 52 uA at ff_hot, tt and ss_cold. The residual is under 0.6 mV at
+       VOUT at each corner (operating-point scan, no mismatch).
+     - trim bench, code against implied code at every corner
+     - Without mismatch every corner ends at code 16 with implied codes of
+       15.4 to 15.7. With mismatch see finding 12.
+   * - 14. The loop rows see no mismatch, and the light-load margin spreads
+       with it.
+     - serious
+     - Replica written as two instances of the pass device's unit. The
+       feedforward amplifier's NMOS load M4 is a diode at DC through a
+       triode NMOS and a 39 um MIM, so FO sits at M4's Vgs whatever the pair's
+       offset (a 20 mV offset moves FO by 8 to 11 mV).
+     - project row phase_margin_mismatch, 50 uA, 10 samples at ss_cold and
+       ff_hot
+     - 49.2 to 76.6 degrees on the extracted core, worst at ff_hot sample 5.
+   * - 15. An aborted search leaves a partial code that keep reuses.
+     - moderate, serious for the power-down state
+     - A kept-code register with a valid bit, built with the power-down state.
+     - the controller's own bench, the reset test and the power-down bench
+     - Not built yet; in signoff/pending as power_down.
+   * - 16. The no-load loop is close to ringing at slow transistors with low
+       resistors.
+     - moderate
+     - The Miller switch's NMOS did not conduct at n1 of 0.76 V (55 kOhm in
+       series with Rm). It is now an LVT NMOS of W=4 um. The README states the
+       50 uA minimum load.
+     - no-load point of the loop bench at every corner and crossing
+     - No-load phase margin 30.2 degrees at ss_cold_lowrc (was 11.9) and 33.7
+       to 47.0 degrees elsewhere, on the extracted core (doc/crossings.rst).
+   * - 17. The tail's saturation at ss_cold is shown by no run.
+     - moderate
+     - None needed in the circuit. The pair's well stays on its common
+       source. Tying it to VIN raised the first stage's gain at ff_hot but
+       cost 15 dB of supply rejection (doc/failures.rst).
+     - tail bench and project row tail_saturation at ss_cold: the tail's VSD
+       against the saturation voltage that the kit model gives a copy of the
+       tail's unit at the same bias
+     - VSD 452 mV against 208 mV, 243 mV beyond saturation at ss_cold.
+   * - 18. The output at 50 uA and ff_hot has 4.6 mV left to the 1 % limit
+       before mismatch.
+     - moderate
+     - The residual after calibration is now within one step, and the
+       load regulation at ff_hot is 8.5 mV between 50 uA and 2 mA.
+     - project row regulation_mismatch, 50 uA and 2 mA at ff_hot with 10
+       samples on the start-up bench
+     - 1.1950 to 1.2067 V, 5.3 mV from the upper limit.
+   * - 19. At 2 mA and ss_cold the pass device works in triode and the loop's
+       gain collapses.
+     - moderate
+     - Pass device of W=192 um at L=0.2 um, saturated at 2 mA and ss_cold
+       (VDS 0.416 V against a VDSAT of 0.247 V on the schematic).
+     - psrr and start-up at 2 mA and ss_cold in the crossings run
+     - Supply rejection at 2 mA and ss_cold 39.5 dB (was 26.1), VOUT 1.1984 V
+       (was 1.1965), on the extracted core (doc/crossings.rst).

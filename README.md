@@ -10,73 +10,87 @@ The error loop is a three-stage amplifier whose third stage is the PMOS pass dev
  VIN ─────────┬──────────────────┬──────────────────────┬───────────────┐
               │                  │                      │          ┌────┴─────┐
  VREF ─┬──────┼─► ┌──────────────┴─┐  n1  ┌─────────────┴──┐  n2   │ pass     │
-       │  cal ▼   │ stage 1        │──┬──►│ stage 2        │─o/o──►│ W=80 um  ├──┬── VOUT
+       │  cal ▼   │ stage 1        │──┬──►│ stage 2        │─o/o──►│ 48 x W=4 ├──┬── VOUT
  FBDIV ┴─o/o─► fb │ LVT pair,      │  │   │ current        │  G    │ replica  │  │  500 pF
-              │   │ mirror, 5-bit  │  │   │ subtraction    │       │ diode /25│  │
+              │   │ mirror, 5-bit  │  │   │ subtraction    │       │ diode /24│  │
               │   │ trim DAC       │  │   └────────────────┘       └──────────┘  │
               │   └────────────────┘  └─o/o── Rm ── Cm ───────────────────────────┤
               │     ┌──────┐        ┌───────────────┐                             │
               └────►│ Av*  │──┤├───►│ gmf NMOS sink │─────────────────────────────┤
                     └──────┘        └───────────────┘                             │
- FBDIV ◄──────────────── divider 2 x 600 kOhm (res_high_po) ◄─────────────────────┘
+ FBDIV ◄──────────────── divider 2 x 690 kOhm (res_high_po) ◄─────────────────────┘
  n2 ──► StrongARM latch ◄── VIN/2 tap (on while CAL) ──► CMP ──► lipreg_ctrl
  lipreg_ctrl (clk, rst_n, en, keep) ──► hd buffers ──► TRIM[4:0], CAL, BIAS_EN, STROBE, DONE
 ```
 
-Switches drawn `o/o` open or change over with CAL. The second stage sinks from the gate node a current that falls as n1 rises, so it does not invert, and the gate node is loaded by a PMOS diode that is a 1/25 replica of the pass device. Its resistance therefore follows the load, which keeps the gate pole above the crossover of the inner Miller loop.
+Switches drawn `o/o` open or change over with CAL. The second stage sinks from the gate node a current that falls as n1 rises, so it does not invert, and the gate node is loaded by a PMOS diode of two units of the pass device's own unit (W=4 um, L=0.2 um, 48 units in the pass device). Its resistance therefore follows the load, which keeps the gate pole above the crossover of the inner Miller loop. While CAL is high the Rm-Cm node is held at VREF, and a 48 uA pull-up with its own bias turns the second stage into the latch's preamplifier.
+
+The specification's load range starts at 50 uA. The loop stays stable with only the divider's 1 uA as load, with a no-load phase margin of at least 30.2 degrees on the extracted core over the corners and crossings (doc/crossings.rst), but the rows are held from 50 uA up, so 50 uA is the minimum load.
 
 ## Results
 
-The table is signoff's spec/table.md from `signoff run signoff/lipreg.toml` of this revision, with every analog block simulated as its schematic with estimated wire loads (no block is drawn yet). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. The run ends SIGNOFF OPEN: the phase margin at ff_hot and 50 uA misses its limit, and the rows of the model, the controller's own bench and its flow are not built yet. All of them stand in signoff/pending. The last two rows are the project's own.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels every row of the first table "on the schematic" because those blocks are not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. The regulator's run ends SIGNOFF OPEN, because the rows of the model, the controller's own bench and its flow are not built yet. They stand in signoff/pending. The last six rows are the project's own. The core's run ends SIGNOFF PASS with zero DRC errors, an LVS match and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | VOUT after enable and calibration, 1 mA, typical corner | at least 1.188, at most 1.212 | 1.2009 | V | tt iload=1m | 1.2009 | 1.2009 | met on the schematic |
-| VOUT after enable and calibration, 50 uA and 2 mA | at least 1.188, at most 1.212 | 1.2074 | V | ff_hot iload=50u | 1.1966 | 1.2074 | met on the schematic |
-| Enable to VOUT within 1 % with calibration done | at most 100 | 37.132 | us | ss_cold iload=50u | 33.505 | 37.132 | met on the schematic |
-| Quiescent current at no load | at most 35 | 23.291 | uA | tt sample 9 | 20.857 | 23.291 | met on the schematic |
-| Quiescent current at no load (stretch) | at most 15 | 23.291 | uA | tt sample 9 | 20.857 | 23.291 | missed on the schematic (stretch) |
-| Loop phase margin at 50 uA, 1 mA and 2 mA | at least 45 | 40.404 | deg | ff_hot iload=50u | 40.404 | 113.97 | missed on the schematic |
-| Loop gain margin at 50 uA, 1 mA and 2 mA | at least 10 | 11.877 | dB | ff_hot iload=50u | 11.877 | 47.422 | met on the schematic |
-| Loop phase margin (stretch) | at least 60 | 40.404 | deg | ff_hot iload=50u | 40.404 | 113.97 | missed on the schematic (stretch) |
-| VOUT error after calibration at 1 mA, with mismatch | at least -10, at most 10 | -6.945 | mV | ff_hot iload=1m sample 2 | -6.945 | 2.699 | met on the schematic |
-| VOUT error before trim at 1 mA, with mismatch (reported) | no limit | 2.288 | mV | tt iload=1m sample 1 | -1.945 | 7 | measured on the schematic (stretch) |
-| Trim reach at the first-stage input, each way from mid-scale | at least 15 | 20.993 | mV | ss_cold | 20.993 | 24.064 | met on the schematic |
-| Supply rejection at 10 kHz, 1 mA | at least 36 | 46.516 | dB | ff_hot iload=1m | 46.516 | 48.327 | met on the schematic |
-| Load step 50 uA to 1 mA in 5 us, undershoot | at most 150 | 12.286 | mV | ss_cold | 9.873 | 12.286 | met on the schematic |
-| Load step 1 mA to 50 uA in 5 us, overshoot | at most 150 | 8.497 | mV | ss_cold | 4.308 | 8.497 | met on the schematic |
+| VOUT after enable and calibration, 50 uA and 2 mA | at least 1.188, at most 1.212 | 1.2065 | V | ff_hot iload=50u | 1.198 | 1.2065 | met on the schematic |
+| Enable to VOUT within 1 % with calibration done | at most 100 | 36.49 | us | ss_cold iload=2m | 35.138 | 36.49 | met on the schematic |
+| Quiescent current at no load | at most 35 | 28.647 | uA | tt sample 6 | 26.346 | 28.647 | met on the schematic |
+| Quiescent current at no load (stretch) | at most 15 | 28.647 | uA | tt sample 6 | 26.346 | 28.647 | missed on the schematic (stretch) |
+| Loop phase margin at 50 uA, 1 mA and 2 mA | at least 45 | 56.052 | deg | ff_hot iload=50u | 56.052 | 92.745 | met on the schematic |
+| Loop gain margin at 50 uA, 1 mA and 2 mA | at least 10 | 14.537 | dB | ff_hot iload=50u | 14.537 | 39.198 | met on the schematic |
+| Loop phase margin (stretch) | at least 60 | 56.052 | deg | ff_hot iload=50u | 56.052 | 92.745 | missed on the schematic (stretch) |
+| VOUT error after calibration at 1 mA, with mismatch | at least -10, at most 10 | -2.011 | mV | ss_cold iload=1m sample 10 | -2.011 | 1.277 | met on the schematic |
+| VOUT error before trim at 1 mA, with mismatch (reported) | no limit | -0.139 | mV | tt iload=1m sample 1 | -2.147 | 3.697 | measured on the schematic (stretch) |
+| Trim reach at the first-stage input, each way from mid-scale | at least 15 | 20.374 | mV | ss_cold | 20.374 | 23.408 | met on the schematic |
+| Supply rejection at 10 kHz, 1 mA | at least 36 | 53.06 | dB | ss_cold iload=1m | 53.06 | 56.613 | met on the schematic |
+| Load step 50 uA to 1 mA in 5 us, undershoot | at most 150 | 11.693 | mV | ff_hot | 8.558 | 11.693 | met on the schematic |
+| Load step 1 mA to 50 uA in 5 us, overshoot | at most 150 | 7.484 | mV | ss_cold | 5.581 | 7.484 | met on the schematic |
 | Load-step undershoot, real-number model against transistors | at most 20 |  | % |  |  |  | not measured |
 | Self-checking controller bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routed controller, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
 | Controller setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| VOUT error at 85 C with the code found at 0 C, 1 mA, with mismatch | at least -10, at most 10 | 2.4411 | mV | tt sample 8 | -0.72834 | 2.4411 | met on the schematic |
-| VOUT error at 0 C with the code found at 85 C, 1 mA, with mismatch | at least -10, at most 10 | -2.0948 | mV | tt sample 8 | -2.0948 | 0.81134 | met on the schematic |
+| VOUT error at 85 C with the code found at 0 C, 1 mA, with mismatch | at least -10, at most 10 | 1.9471 | mV | tt sample 4 | -0.30248 | 1.9471 | met on the schematic |
+| VOUT error at 0 C with the code found at 85 C, 1 mA, with mismatch | at least -10, at most 10 | 1.3958 | mV | tt sample 4 | -1.0699 | 1.3958 | met on the schematic |
+| First-stage tail, drain-source voltage beyond saturation, 0.6 V input common mode | at least 0 | 243.45 | mV | ss_cold | 243.45 | 243.45 | met on the schematic |
+| Loop phase margin at 50 uA with mismatch, slow and fast corners | at least 45 | 49.19 | deg | ff_hot iload=50u sample 5 | 49.19 | 76.633 | met on the schematic |
+| VOUT error at 1 mA after a 1 us disable at 50 uA and a new search, with mismatch | at least -10, at most 10 | -2.02 | mV | ss_cold iload=1m sample 10 | -2.02 | 1.276 | met on the schematic |
+| VOUT after enable and calibration, 50 uA and 2 mA, fast corner with mismatch | at least 1.188, at most 1.212 | 1.2067 | V | ff_hot iload=50u sample 6 | 1.195 | 1.2067 | met on the schematic |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trim reach at the error amplifier's input, each way from mid-scale, extracted core alone | at least 15 | 20.374 | mV | ss_cold | 20.374 | 23.408 | met |
+
+![Layout of the error amplifier core](doc/lipreg_erramp_layout.png)
 
 ## Set-up
 
 ```
-make          # xschem netlists of every leaf and the controller's d_cosim image
+make          # xschem netlists of every leaf, the core's GDS and the controller's d_cosim image
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off.
+`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Python 3 with numpy and pytest, the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/lipreg.toml` simulates every bench at the corners and mismatch samples of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic 8.3, netgen and KLayout (for the core's layout, DRC and LVS), Python 3 with numpy and pytest, the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/lipreg.toml` simulates every bench at the corners and mismatch samples of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: bias, calsw, stage1, trimdac, stage2, ffwd, comp, pass, divider, latch |
-| xschem/draw/ | the script that typed out the eight amplifier leaf sheets; the latch sheet was drawn by hand, and the divider's sixteen resistor units were typed out by a shell loop and then edited by hand |
+| xschem/draw/ | the script that types out the regular sheets, the trim DAC and the divider; every other sheet is edited as a sheet |
 | spice/ | hand-written wiring of the error amplifier core (`lipreg_erramp.spice`) and of the top with the controller (`lipreg.spice`) |
+| layout/ | the Magic Tcl script that draws the error amplifier core from the kit's device generators, and the script of its picture |
 | rtl/ | the SAR controller `lipreg_ctrl` |
 | benches/ | plain ngspice decks, one per bench, and block checks |
 | scripts/ | measurements that the decks' post steps run |
-| tests/ | tests of those measurements, with inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design failure notes |
+| tests/ | tests of those measurements, with inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations of the regulator and of the drawn core, their locked limits and the pending list |
+| sim/ | the crossings configuration, run outside CI |
+| doc/ | design review table, design failure notes, crossings table and the layout picture |

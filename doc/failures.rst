@@ -320,3 +320,16 @@ signoff/lipreg_erramp.toml` while the script was written.
 - With XCH last in the capacitor band, the H track ran the full width beside
   FO (19.7 fF) and RM beside GF (19.5 fF). XCH now sits next to the spine and
   the band's tracks have an explicit order, which leaves under 1 fF on both.
+
+Trim bench probes missing in the extracted core
+-----------------------------------------------
+
+Once the drawn core matched its schematic again, the trim bench failed on
+the extracted core with "no such vector as v(xdut.xcore.xcm.rm)", and its
+measures of the pair's gm and the trim units' currents found no devices
+(`signoff sim signoff/lipreg.toml trim --corner tt --samples 0`). The
+extracted core is flat, so the leaf net rm of xcm is xcm_rm, and its devices
+are renumbered. The bench now reads v(xdut.xcore.xcm_rm) and takes the
+corner's step from the trim_span bench on the extracted core (2.81, 2.66 and
+3.08 mV at tt, ss_cold and ff_hot, chosen by the supply), so the implied code
+at a crossing corner uses the step of the corner with its supply.

@@ -26,20 +26,23 @@ module lipreg_ctrl (
         CLOSED
     } state_t;
 
-    // INPUT SYNCHRONISERS
+    // ENABLE SYNCHRONISER
 
-    // en and keep come from outside the clock domain. cmp does not need a
-    // synchroniser because the latch is strobed in the low half of the clock
-    // and has settled before the next rising edge.
+    // en low clears the synchroniser, and through it the sequencer, without a
+    // clock, so power-down holds even when the clock stops with en. en rising
+    // is seen on the second clock edge. cmp needs no synchroniser because the
+    // latch is strobed in the low half of the clock and has settled before the
+    // next rising edge.
+    wire run_n = rst_n & en;
     logic [1:0] en_sync;
     logic [1:0] keep_sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             en_sync   <= '0;
             keep_sync <= '0;
         end else begin
-            en_sync   <= {en_sync[0], en};
+            en_sync   <= {en_sync[0], 1'b1};
             keep_sync <= {keep_sync[0], keep};
         end
     end
@@ -52,43 +55,47 @@ module lipreg_ctrl (
     logic [3:0] settle_count;
     logic [1:0] phase;                  // cycle within one bit trial
     logic [2:0] bit_index;
-    logic       keep_code;              // keep sampled at enable
+    logic       wake;                   // keep high with a valid code at enable
+    logic [4:0] code;                   // search register
+    logic [4:0] kept;                   // code of the last completed search
+    logic       valid;                  // kept holds a completed search
 
     wire settled      = (state == SETTLE) && (settle_count == SETTLE_LAST);
-    wire start_search = enabled && settled && !keep_code;
-    wire decide       = enabled && (state == SEARCH) && (phase == STROBE_PHASE);
+    wire start_search = settled && !wake;
+    wire decide       = (state == SEARCH) && (phase == STROBE_PHASE);
     wire last_bit     = (bit_index == 3'd0);
+    wire [4:0] trial_mask = 5'b00001 << bit_index;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // A higher code pulls n2 down, so cmp high means the code is still too low
+    // and the trial bit stays set. The next bit's trial is set on the same edge.
+    wire [4:0] decided = cmp ? code : (code & ~trial_mask);
+    wire [4:0] next_trial = decided | (trial_mask >> 1);
+
+    always_ff @(posedge clk or negedge enabled) begin
+        if (!enabled) begin
             state        <= IDLE;
             settle_count <= '0;
             phase        <= '0;
             bit_index    <= '0;
-            keep_code    <= 1'b0;
+            wake         <= 1'b0;
+            code         <= MID_SCALE;
             bias_en      <= 1'b0;
             cal          <= 1'b0;
             strobe_en    <= 1'b0;
             done         <= 1'b0;
-        end else if (!enabled) begin
-            state     <= IDLE;
-            bias_en   <= 1'b0;
-            cal       <= 1'b0;
-            strobe_en <= 1'b0;
-            done      <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     state        <= SETTLE;
                     settle_count <= '0;
-                    keep_code    <= keep_sync[1];
+                    wake         <= keep_sync[1] && valid;
                     bias_en      <= 1'b1;
                     cal          <= 1'b1;
                 end
 
                 SETTLE: begin
                     if (settled) begin
-                        if (keep_code) begin
+                        if (wake) begin
                             state <= CLOSED;
                             cal   <= 1'b0;
                             done  <= 1'b1;
@@ -96,6 +103,7 @@ module lipreg_ctrl (
                             state     <= SEARCH;
                             phase     <= '0;
                             bit_index <= 3'd4;
+                            code      <= MID_SCALE;
                         end
                     end else begin
                         settle_count <= settle_count + 4'd1;
@@ -106,6 +114,7 @@ module lipreg_ctrl (
                     phase     <= phase + 2'd1;
                     strobe_en <= (phase == STROBE_PHASE - 2'd1);
                     if (decide) begin
+                        code <= last_bit ? decided : next_trial;
                         if (last_bit) begin
                             state <= CLOSED;
                             cal   <= 1'b0;
@@ -121,22 +130,23 @@ module lipreg_ctrl (
         end
     end
 
-    // TRIM REGISTER
+    // KEPT CODE
 
-    // Held apart from the sequencer and reset by rst_n alone, so a disable
-    // keeps the code for the next enable with keep high.
-    wire [4:0] trial_mask = 5'b00001 << bit_index;
-
+    // Reset by rst_n alone, so it survives power-down. valid falls as a search
+    // starts and rises only as it completes, so an abort at any bit leaves no
+    // partial code for keep to reuse.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim <= MID_SCALE;
+            kept  <= MID_SCALE;
+            valid <= 1'b0;
         end else if (start_search) begin
-            trim <= MID_SCALE;
-        end else if (decide) begin
-            // A higher code pulls n2 down, so cmp high means the code is still
-            // too low and the trial bit stays set.
-            trim <= (cmp ? trim : (trim & ~trial_mask)) | (trial_mask >> 1);
+            valid <= 1'b0;
+        end else if (decide && last_bit) begin
+            kept  <= decided;
+            valid <= 1'b1;
         end
     end
+
+    assign trim = (state == SEARCH) ? code : kept;
 
 endmodule

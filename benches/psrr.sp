@@ -14,5 +14,8 @@ save v(vin) v(vout)
 ac dec 20 100 1meg
 let rejection = db(v(vin) / v(vout))
 meas ac psrr_db find rejection at=10k
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

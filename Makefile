@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim checks crossings test clean
+.PHONY: all sim checks crossings flow test clean
 all: netlists
 
 include xschem/Makefile.inc
@@ -37,6 +37,10 @@ crossings: netlists
 	$(SIGNOFF) sim sim/crossings.toml psrr --corner ss_cold --at iload=2m > build/crossings/psrr.ss_cold_2m.log 2>&1
 	head -n 1 build/crossings/psrr.ss_cold_2m.log
 	$(PYTHON) sim/crossings_table.py build/crossings > doc/crossings.rst
+
+# Controller through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 test: netlists
 	$(PYTHON) -m pytest tests -q

@@ -333,3 +333,26 @@ are renumbered. The bench now reads v(xdut.xcore.xcm_rm) and takes the
 corner's step from the trim_span bench on the extracted core (2.81, 2.66 and
 3.08 mV at tt, ss_cold and ff_hot, chosen by the supply), so the implied code
 at a crossing corner uses the step of the corner with its supply.
+
+Controller flow
+---------------
+
+Each was seen in `flow/run.sh` (`make flow`) while the flow was set up.
+
+- The final report stopped with STA-0564 on `report_units > FILE`, because
+  that command takes no redirection. The corner report writes its time unit
+  from `sta::unit_scale_abbreviation` instead.
+- After that failure, `make finish` of ORFS passed without running the final
+  report again, because the step's log from the failed run was taken as its
+  target, and the corner report was missing. The script now empties its work
+  folder before every run.
+- Detailed placement stopped with DPL-0039 when the tie cell's padding named
+  it by `get_lib_cells`. `set_placement_padding -masters` takes the master's
+  name.
+- Magic's full DRC of the flattened 6_final.gds found 26 licon.8a errors, two
+  in each of the 13 clkdlybuf4s15_1 cells that hold repair had placed. The
+  GDS of the ORFS platform differs from the kit's here. It breaks licon.8a in
+  clkdlybuf4s15_1, clkdlybuf4s18_1, buf_16 and a2111oi_0, while the kit's own
+  GDS of those cells does not. The four cells are left out of the flow
+  (DONT_USE_CELLS), and the script now runs Magic's DRC and counts its errors
+  in the violations.

@@ -73,11 +73,11 @@ make          # xschem netlists of every leaf, the core's GDS and the controller
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS.
+`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS. `make flow` places and routes the controller with the stock OpenROAD flow into build/flow and prints its violations and worst slacks (doc/flow.rst).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic 8.3, netgen and KLayout (for the core's layout, DRC and LVS), Python 3 with numpy and pytest, the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/lipreg.toml` simulates every bench at the corners and mismatch samples of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic 8.3, netgen and KLayout (for the core's layout, DRC and LVS), the OpenROAD flow scripts under `FLOW_HOME` with openroad and yosys (for the controller), Python 3 with numpy and pytest, the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/lipreg.toml` simulates every bench at the corners and mismatch samples of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -88,9 +88,10 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem,
 | spice/ | hand-written wiring of the error amplifier core (`lipreg_erramp.spice`) and of the top with the controller (`lipreg.spice`) |
 | layout/ | the Magic Tcl script that draws the error amplifier core from the kit's device generators, and the script of its picture |
 | rtl/ | the SAR controller `lipreg_ctrl` |
+| flow/ | the script, configuration and constraints that take the controller through the OpenROAD flow |
 | benches/ | plain ngspice decks, one per bench, and block checks |
-| scripts/ | measurements that the decks' post steps run |
+| scripts/ | measurements that the decks' post steps and the flow script run |
 | tests/ | tests of those measurements, with inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the regulator and of the drawn core, their locked limits and the pending list |
 | sim/ | the crossings configuration, run outside CI |
-| doc/ | design review table, design failure notes, crossings table and the layout picture |
+| doc/ | design review table, design failure notes, crossings table, the controller's flow note and the layout picture |

@@ -15,9 +15,9 @@ module lipreg_ctrl_tb;
     logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       keep = 1'b0;
-    logic       cmp;
-    logic [4:0] trim;
-    logic       cal, bias_en, strobe_en, done;
+    wire        cmp;
+    wire  [4:0] trim;
+    wire        cal, bias_en, strobe_en, done;
     real        offset_v = 0.0;
     real        iload = 1e-3;
     real        vout;
@@ -81,9 +81,8 @@ module lipreg_ctrl_tb;
         cycles_to_done = 0;
         while (!done && cycles_to_done < SEARCH_DONE + 8) begin
             @(posedge clk);
-            cycles_to_done++;
+            #1 cycles_to_done++;
         end
-        #1;
         code = trim;
         strobe_count = strobes - start;
         keep = 1'b0;
@@ -102,12 +101,15 @@ module lipreg_ctrl_tb;
     // of the sign that the code cancels, so the line through two codes gives the
     // trip level of every code.
     real trip_low_code_v, trip_high_code_v, step_v, trip_zero_v;
+    logic [4:0] trial_code;
+    logic cmp_at_low;                   // decision at the low end of the bisection
 
     task automatic trip_level(input int code, output real offset);
         real low, high;
         low = -40e-3;
         high = 40e-3;
-        force trim = code[4:0];
+        trial_code = code[4:0];
+        force trim = trial_code;
         force cal = 1'b1;
         force bias_en = 1'b1;
         repeat (14) begin
@@ -124,11 +126,9 @@ module lipreg_ctrl_tb;
         release bias_en;
     endtask
 
-    // cmp at the low end of the bisection, found once.
-    logic cmp_at_low;
-
     task automatic low_end_decision();
-        force trim = 5'd16;
+        trial_code = 5'd16;
+        force trim = trial_code;
         force cal = 1'b1;
         force bias_en = 1'b1;
         offset_v = -40e-3;
@@ -148,6 +148,7 @@ module lipreg_ctrl_tb;
     // SEQUENCE
 
     int code, strobe_count, cycles_to_done, expected, kept_code;
+    real past;
 
     initial begin
         if ($test$plusargs("trace")) $dumpvars(0, lipreg_ctrl_tb);
@@ -170,7 +171,7 @@ module lipreg_ctrl_tb;
         // Every code, 0.3 step past each trial level
         for (int target = 0; target < 32; target++) begin
             for (int side = 0; side < 2; side++) begin
-                real past = side ? 0.3 : -0.3;
+                past = side ? 0.3 : -0.3;
                 offset_v = offset_for(target + past);
                 expected = side ? target : (target > 0 ? target - 1 : 0);
                 enable(1'b0, code, strobe_count, cycles_to_done);

@@ -60,8 +60,8 @@ module lipreg_ctrl (
     logic [4:0] kept;                   // code of the last completed search
     logic       valid;                  // kept holds a completed search
 
+    wire begin_search = enabled && (state == IDLE) && !(keep_sync[1] && valid);
     wire settled      = (state == SETTLE) && (settle_count == SETTLE_LAST);
-    wire start_search = settled && !wake;
     wire decide       = (state == SEARCH) && (phase == STROBE_PHASE);
     wire last_bit     = (bit_index == 3'd0);
     wire [4:0] trial_mask = 5'b00001 << bit_index;
@@ -132,14 +132,14 @@ module lipreg_ctrl (
 
     // KEPT CODE
 
-    // Reset by rst_n alone, so it survives power-down. valid falls as a search
-    // starts and rises only as it completes, so an abort at any bit leaves no
-    // partial code for keep to reuse.
+    // Reset by rst_n alone, so it survives power-down. valid falls at an
+    // enable that will search and rises only as the search completes, so an
+    // abort in the settle cycles or at any bit leaves no code for keep to reuse.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             kept  <= MID_SCALE;
             valid <= 1'b0;
-        end else if (start_search) begin
+        end else if (begin_search) begin
             valid <= 1'b0;
         end else if (decide && last_bit) begin
             kept  <= decided;

@@ -333,3 +333,16 @@ are renumbered. The bench now reads v(xdut.xcore.xcm_rm) and takes the
 corner's step from the trim_span bench on the extracted core (2.81, 2.66 and
 3.08 mV at tt, ss_cold and ff_hot, chosen by the supply), so the implied code
 at a crossing corner uses the step of the corner with its supply.
+
+Trim bench samples moved by the test multiplexers
+-------------------------------------------------
+
+The trim bench now holds the trim lines at mid-scale through kit
+multiplexers for its first phase. With those cells placed ahead of the
+regulator in the deck, three samples at tt gave errors before trim of -3.39
+to +3.78 mV, where the last sign-off run had -0.59 to +3.17 mV for the same
+samples (`signoff sim signoff/lipreg.toml trim --corner tt --samples 3`).
+ngspice draws each device's mismatch in netlist order, so the multiplexers'
+transistors took the draws of the regulator's devices. The multiplexers now
+follow the regulator and the load, and samples 1 to 3 repeated the sign-off
+run's three figures to the last printed digit.

@@ -18,10 +18,11 @@ sim: netlists
 	$(SIGNOFF) sim signoff/lipreg.toml startup --corner tt --samples 0 --at iload=1m
 
 # Block checks at tt, outside sign-off: latch decisions, divider ratio and pole,
-# controller in d_cosim against a comparator of known offset
+# controller in d_cosim against a comparator of known offset, leaf currents in
+# the DC state after a long power-down
 checks: netlists
 	@mkdir -p build/checks
-	for deck in latch_check divider_check cosim_ctrl; do \
+	for deck in latch_check divider_check cosim_ctrl powerdown_check; do \
 	  ngspice -b benches/$$deck.sp > build/checks/$$deck.log 2>&1 || exit 1; grep ' = ' build/checks/$$deck.log; done
 
 # Shortest bench of each block at the crossings of the ranges, outside sign-off.

@@ -46,6 +46,8 @@ let temps[0] = 0
 let temps[1] = 85
 let codes = vector(2)
 let errors = vector(4)
+let steps = vector(2)
+let bottoms = vector(2)
 let index = 0
 while index < 2
   let t = temps[index]
@@ -107,12 +109,45 @@ while index < 4
   let index = index + 1
 end
 
+* TRIM STEP AT EACH END
+* The mean step between codes 0 and 31 with the loop closed. A kept code d
+* steps from mid-scale moves VOUT by d times the change of the step when the
+* die changes temperature, which the samples, near mid-scale, barely show.
+let index = 0
+while index < 2
+  let t = temps[index]
+  alterparam cal = 0
+  alterparam b4 = 0
+  alterparam b3 = 0
+  alterparam b2 = 0
+  alterparam b1 = 0
+  alterparam b0 = 0
+  reset
+  option temp = $&t
+  op
+  let bottoms[index] = v(vout)
+  alterparam b4 = 1
+  alterparam b3 = 1
+  alterparam b2 = 1
+  alterparam b1 = 1
+  alterparam b0 = 1
+  reset
+  option temp = $&t
+  op
+  let steps[index] = 1000 * (v(vout) - bottoms[index]) / 31
+  let index = index + 1
+end
+
 let code_cold = codes[0]
 let code_hot = codes[1]
 let err_cold_mv = errors[0]
 let err_warmed_mv = errors[1]
 let err_hot_mv = errors[2]
 let err_cooled_mv = errors[3]
+let step_cold_mv = steps[0]
+let step_hot_mv = steps[1]
+let end_code_drift_mv = 16 * (step_hot_mv - step_cold_mv)
 print code_cold code_hot err_cold_mv err_warmed_mv err_hot_mv err_cooled_mv
+print step_cold_mv step_hot_mv end_code_drift_mv
 .endc
 .end

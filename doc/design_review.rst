@@ -68,11 +68,21 @@ another run.
        code.
    * - 5. The error before trim cannot come from the same mismatch sample.
      - moderate
-     - keep input. An enable with keep high closes the loop at the held code
-       10000b. The trim register is reset by rst_n alone.
-     - trim bench, both figures from one run and one sample
+     - With the kept code's valid bit (finding 15), keep high no longer
+       skips the first search, so the trim bench places kit multiplexers
+       (sky130_fd_sc_hd__mux2_1) between the controller and the trim
+       buffers and holds code 16 for its first enable. The product has no
+       test mode.
+     - trim bench, both figures from one run and one sample; the bench
+       stops with an error when the trim lines miss code 16 or the
+       controller's code
      - Error before trim -2.1 to +3.7 mV at 1 mA, printed for every sample.
-       The reset test of the controller is not built yet.
+       With the multiplexers, samples 1 to 3 at tt repeated the figures of
+       the keep-high bench (`signoff sim signoff/lipreg.toml trim --corner
+       tt --samples 3`). The timer keeper of doc/failures.rst then
+       renumbered the extracted core's devices, so the samples draw anew
+       (-4.0 to +4.8 mV before trim, -1.4 to +0.5 mV after, same run). The
+       reset test of the controller is not built yet.
    * - 6. The divider tap adds a pole to both paths.
      - moderate
      - Kit divider simulated as it is, legs of W=0.69 um at 1000 um2, pole
@@ -89,10 +99,23 @@ another run.
      - Not built yet; in signoff/pending.
    * - 8. A kept trim code is wrong at another temperature.
      - moderate, for the power-down state
-     - The power-down state must re-run the search at each wake or keep the
-       trim step tracking gm1.
-     - two trim runs with the same seed at 0 and 85 C
-     - Not built yet; in signoff/pending as power_down.
+     - A wake keeps the code and does not search again. The trim step rises
+       13 % from 0 to 85 C (2.73 to 3.08 mV at VOUT, tt), so the error of a
+       kept code grows with its distance from mid-scale, and the pair is
+       sized so that codes stay near mid-scale (finding 9).
+     - trim_drift bench: search at one end of the range and error at the
+       other, 10 samples at tt (trim_drift_warmed, trim_drift_cooled), and
+       the step at both ends for a code 16 steps from mid-scale
+       (trim_step_drift); wake bench at every corner, 50 uA and 2 mA: code
+       kept through power-down and VOUT after the wake against VOUT after
+       the search (wake_code, wake_shift)
+     - Not met for a code far from mid-scale: 16 steps move 5.6 to 5.7 mV
+       between 0 and 85 C over 10 samples at tt, against the 4.2 mV that the
+       error budget leaves (in signoff/pending). The samples end at codes 14
+       to 17, and their error at the other end of the range stays within
+       2.3 mV (`signoff sim signoff/lipreg.toml trim_drift --corner tt`).
+       Every wake kept code 16 and came back within 0.01 mV of the searched
+       output.
    * - 9. A code found at 0 C drifts past the limit when the die warms to
        85 C with the supply enabled (second reading, a 12 mV offset sample).
      - moderate
@@ -164,9 +187,17 @@ another run.
      - 49.2 to 76.6 degrees on the extracted core, worst at ff_hot sample 5.
    * - 15. An aborted search leaves a partial code that keep reuses.
      - moderate, serious for the power-down state
-     - A kept-code register with a valid bit, built with the power-down state.
-     - the controller's own bench, the reset test and the power-down bench
-     - Not built yet; in signoff/pending as power_down.
+     - A kept-code register loaded only when a search completes, with a
+       valid bit that rst_n clears and a search start drops. keep with the
+       bit clear starts a search. en low powers down without a clock.
+     - wake bench: a search, 60 us of power-down with the clock stopped,
+       then a wake with keep high, at every corner, 50 uA and 2 mA; the
+       controller's own bench and the reset test
+     - Code 16 before, during and after power-down in all six runs. The wake
+       closes the loop 11.3 us after en with no search, and VOUT is within
+       1 % 14.9 to 16.3 us after en. bias_en and done fall 5 to 6 ns after
+       en with the clock stopped. The abort itself is exercised by no bench
+       yet, since the controller's own bench is not built.
    * - 16. The no-load loop is close to ringing at slow transistors with low
        resistors.
      - moderate

@@ -345,4 +345,24 @@ samples (`signoff sim signoff/lipreg.toml trim --corner tt --samples 3`).
 ngspice draws each device's mismatch in netlist order, so the multiplexers'
 transistors took the draws of the regulator's devices. The multiplexers now
 follow the regulator and the load, and samples 1 to 3 repeated the sign-off
-run's three figures to the last printed digit.
+run's three figures to the last printed digit. Any device added to the drawn
+core renumbers its extracted devices in the same way, and the keeper of the
+next note did so.
+
+Reset timer floating in power-down
+----------------------------------
+
+The wake bench read 1.0 nA from VIN in power-down at tt and 79 nA at ff_hot,
+48 to 58 us after en fell (`signoff sim signoff/lipreg.toml wake`). That run is
+too short for a node that drifts on leakage. An operating point of the leaves in
+the power-down state (benches/powerdown_check.sp, tt models) gave 11.5 uA at
+0 C and 7.8 uA at 27 C in the feedforward leaf. The timer capacitor's node H
+is drained only by XHS, whose gate BF falls to VSS with the bias, so H floated
+to 0.81 to 0.86 V and the first inverter of the timer conducted. The leakage
+balance at tt is near the simulator's gmin, so the level itself is not
+reliable, but nothing held H. A keeper HK (W=0.42 um L=8 um, gate HN) now
+holds H low while it is below the inverter's threshold. XHC overpowers it
+while CAL is high, and the hold still ends where H falls through the
+threshold. The same check then gives 0.24, 0.66 and 10.2 nA at 0, 27 and
+85 C, and the drawn core passes DRC and LVS (`signoff run
+signoff/lipreg_erramp.toml`).

@@ -92,6 +92,7 @@ set devices {
     ffwd    XH1N  nfet  0.42 0.15  1  1  {HN H VSS VSS}
     ffwd    XH2P  pfet  0.84 0.15  1  1  {HOLD HN VIN VIN}
     ffwd    XH2N  nfet  0.42 0.15  1  1  {HOLD HN VSS VSS}
+    ffwd    XHK   nfet  0.42 8     1  1  {H HN VSS VSS}
 
     comp    XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
     comp    XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
@@ -501,7 +502,7 @@ end_band 0.6 {ffwd.X ffwd.FD - comp.RC VOUT}
 
 # FFWD
 band
-foreach name {XM1 XM2 XT XM3 XM4 XRX XXS XMF XBR2 XBR3 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N} { place ffwd $name }
+foreach name {XM1 XM2 XT XM3 XM4 XRX XXS XMF XBR2 XBR3 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N XHK} { place ffwd $name }
 end_band
 
 # STAGE 2

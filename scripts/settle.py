@@ -20,6 +20,8 @@ def main():
     parser.add_argument("--target", type=spice_number, default=1.2, help="VOUT target in volts")
     parser.add_argument("--band", type=spice_number, default=0.01, help="relative half-width of the band")
     parser.add_argument("--final-window", type=spice_number, default=2e-6, help="averaging time of vout_final_v")
+    parser.add_argument("--edge", choices=["first", "last"], default="first",
+                        help="the rise of en that starts the count")
     parser.add_argument("--en", default="v(en)")
     parser.add_argument("--done", default="v(done)")
     parser.add_argument("--vout", default="v(vout)")
@@ -39,7 +41,7 @@ def main():
     rising = np.flatnonzero((enable[:-1] < 0) & (enable[1:] >= 0))
     if rising.size == 0:
         raise DataError("en never rises")
-    t_enable = passing(time, enable, 0, rising[0])
+    t_enable = passing(time, enable, 0, rising[0] if args.edge == "first" else rising[-1])
 
     # CALIBRATION DONE
     low = np.flatnonzero(done < 0)

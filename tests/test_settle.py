@@ -71,6 +71,40 @@ def test_ringing_leaves_band_twice(tmp_path):
     assert result["t_ready_us"] == pytest.approx(17.4 - 5.005, abs=0.01)
 
 
+def pulse(time, rise, fall, high=1.8, edge_time=10e-9):
+    return edge(time, rise, high, edge_time) - edge(time, fall, high, edge_time)
+
+
+def wake_record(tmp_path, done_second=32e-6, done_falls=True):
+    # en high from 5 to 15 us and again from 25 us, VOUT discharged in between
+    en = pulse(TIME, 5e-6, 15e-6) + edge(TIME, 25e-6)
+    done = edge(TIME, 9e-6) + edge(TIME, done_second)
+    if done_falls:
+        done -= edge(TIME, 15.01e-6)
+    vout = charging(TIME, 8e-6, 0.5e-6) * (TIME < 15e-6) + charging(TIME, 28e-6, 1e-6)
+    table = np.column_stack([TIME, en, np.clip(done, 0, 1.8), vout, np.full_like(TIME, 1.8)])
+    path = tmp_path / "wake.txt"
+    np.savetxt(path, table, fmt="% .8e", header="time v(en) v(done) v(vout) v(vin)", comments=" ")
+    return path
+
+
+@pytest.mark.parametrize("done_second", [27e-6, 35e-6])
+def test_last_enable_edge(tmp_path, done_second):
+    path = wake_record(tmp_path, done_second)
+    ready = max(28e-6 + 1e-6 * math.log(100), done_second + 5e-9) - 25.005e-6
+    assert figures(run(path, "--edge", "last"))["t_ready_us"] == pytest.approx(ready * 1e6, abs=0.01)
+    assert figures(run(path))["t_ready_us"] == pytest.approx(ready * 1e6 + 20, abs=0.01)
+
+
+def test_last_edge_with_done_held_through_power_down_fails(tmp_path):
+    result = run(wake_record(tmp_path, done_falls=False), "--edge", "last")
+    assert refused(result, "done rose before en")
+
+
+def test_unknown_edge_fails(tmp_path):
+    assert refused(run(wake_record(tmp_path), "--edge", "second"))
+
+
 def test_target_and_band_arguments(tmp_path):
     vout = charging(TIME) * 1.5
     result = figures(run(write(tmp_path / "startup.txt", vout, done_at=10e-6), "--target", "1.8", "--band", "0.02"))

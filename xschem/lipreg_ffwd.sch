@@ -36,8 +36,14 @@ T {CH is charged while CAL is high and drained by 0.1 uA after,
 so GF stays reset for about 9 us while VOUT comes up.
 The start-up swing of FO had clipped GF high and left
 the sink at up to 5 uA for tens of us.} 2600 -100 0 0 0.25 0.25 {}
+T {HK keeps H low while the bias is off,
+where BF no longer drains it. A floating H
+drifted to mid-rail in power-down.} 3560 -100 0 0 0.25 0.25 {}
 N 260 -800 3540 -800 {}
 N 260 -160 3540 -160 {}
+N 3540 -160 3660 -160 {}
+N 3660 -230 3660 -160 {}
+N 3660 -260 3660 -230 {}
 N 600 -700 600 -730 {}
 N 600 -730 600 -800 {}
 N 420 -540 420 -570 {}
@@ -510,3 +516,19 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3380 -480 0 0 {name=l41 sig_type=std_logic lab=HN}
 C {devices/lab_pin.sym} 3500 -480 0 1 {name=l42 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 -260 0 0 {name=HK
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3660 -290 3 0 {name=l43 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 3620 -260 0 0 {name=l44 sig_type=std_logic lab=HN}

@@ -27,9 +27,21 @@ Switches drawn `o/o` open or change over with CAL. The second stage sinks from t
 
 The specification's load range starts at 50 uA. The loop stays stable with only the divider's 1 uA as load, with a no-load phase margin of at least 30.2 degrees on the extracted core over the corners and crossings (doc/crossings.rst), but the rows are held from 50 uA up, so 50 uA is the minimum load.
 
+## Power-down and wake
+
+The controller keeps the trim code of the last completed search in its own register, with a valid bit. The register is cleared only by rst_n, and a search that is cut short leaves no code behind, because the valid bit falls as a search starts and rises only as it ends.
+
+| Input | Function |
+|---|---|
+| rst_n | low clears the kept code and its valid bit |
+| en | high starts the sequence; low powers the regulator down at once, with no clock needed |
+| keep | sampled at enable: high with a valid code closes the loop at the kept code after the settle cycles, otherwise the enable searches |
+
+In power-down BIAS_EN is low, which turns the bias off and pulls the pass gate to VIN, and the trim lines hold the kept code. The clock may stop, and the code is kept while rst_n stays high. The system's 1 uA bias input still flows into its diode until the system turns it off. A wake (en with keep high and a valid code) takes 12 clock cycles to done, and VOUT is within 1 % 14.9 to 16.3 us after en at the three corners, at 50 uA and 2 mA. A wake does not search again, so the kept code carries its temperature error. The rows trim_drift_warmed and trim_drift_cooled hold it for the mismatch samples, whose codes lie near mid-scale. A code 16 steps from mid-scale would move 5.6 to 5.7 mV between 0 and 85 C, more than the 4.2 mV that the error budget leaves, so the row trim_step_drift is not met and stands in signoff/pending. Where the die may have changed temperature by much, an enable with keep low searches again.
+
 ## Results
 
-The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels every row of the first table "on the schematic" because those blocks are not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. The regulator's run ends SIGNOFF OPEN, because the rows of the model, the controller's own bench and its flow are not built yet. They stand in signoff/pending. The last six rows are the project's own. The core's run ends SIGNOFF PASS with zero DRC errors, an LVS match and its planted layout fault caught.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` of the revision before the power-down state and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels every row of the first table "on the schematic" because those blocks are not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. The regulator's run ends SIGNOFF OPEN, because the rows of the model, the controller's own bench and its flow are not built yet. They stand in signoff/pending. The last six rows are the project's own. The rows of the power-down state (power_down_current, power_down_current_hot, wake_time, wake_code, wake_shift and trim_step_drift) came after this run, and each has only been run alone with `signoff sim` (see doc/design_review.rst, findings 8 and 15). The core's run ends SIGNOFF PASS with zero DRC errors, an LVS match and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +85,7 @@ make          # xschem netlists of every leaf, the core's GDS and the controller
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS.
+`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider, the controller in d_cosim and the leaf currents after a long power-down at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS.
 
 ## Tools
 
@@ -85,7 +97,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem,
 |---|---|
 | xschem/ | leaf cells: bias, calsw, stage1, trimdac, stage2, ffwd, comp, pass, divider, latch |
 | xschem/draw/ | the script that types out the regular sheets, the trim DAC and the divider; every other sheet is edited as a sheet |
-| spice/ | hand-written wiring of the error amplifier core (`lipreg_erramp.spice`) and of the top with the controller (`lipreg.spice`) |
+| spice/ | hand-written wiring of the error amplifier core (`lipreg_erramp.spice`) and of the top (`lipreg.spice`), which wraps the controller, its kit buffers and the analog blocks as three subcircuits, so that a testbench can place cells between them |
 | layout/ | the Magic Tcl script that draws the error amplifier core from the kit's device generators, and the script of its picture |
 | rtl/ | the SAR controller `lipreg_ctrl` |
 | benches/ | plain ngspice decks, one per bench, and block checks |

@@ -33,5 +33,17 @@ if ! HOME="${HOME:-$work}" LIPREG_GDS="$work/results/sky130hd/lipreg_ctrl/base/6
   exit 1
 fi
 
+# LEAKAGE IN POWER-DOWN
+# The controller stays powered to keep the code, so its leakage is read from
+# the routed netlist at the kit's fast, hot Liberty.
+if ! LIPREG_LEAKAGE_LIB="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib" \
+    LIPREG_NETLIST="$work/results/sky130hd/lipreg_ctrl/base/6_final.v" \
+    sta -no_init -exit "$root/flow/lipreg_ctrl/leakage.tcl" > "$reports/6_leakage.rpt" 2>&1; then
+  tail -n 20 "$reports/6_leakage.rpt" >&2
+  echo "flow: the leakage report failed" >&2
+  exit 1
+fi
+
 # FIGURES
-python3 "$root/scripts/flow_figures.py" --reports "$reports" --logs "$work/logs/sky130hd/lipreg_ctrl/base"
+python3 "$root/scripts/flow_figures.py" --reports "$reports" --logs "$work/logs/sky130hd/lipreg_ctrl/base" \
+  --leakage-supply 1.95

@@ -157,11 +157,32 @@ def gds_drc_count(path):
     return counted
 
 
+def leakage_power(path):
+    """Total leakage in W from OpenSTA's report_power."""
+    lines = read_text(path).splitlines()
+    header = [index for index, line in enumerate(lines) if line.split()[:4] == ["Group", "Internal", "Switching", "Leakage"]]
+    if len(header) != 1:
+        raise DataError(f"{path} holds {len(header)} power tables, expected one")
+    totals = [line for line in lines[header[0]:] if line.split()[:1] == ["Total"]]
+    if len(totals) != 1:
+        raise DataError(f"{path} has no single Total row")
+    fields = totals[0].split()
+    try:
+        leakage = float(fields[3])
+    except (IndexError, ValueError):
+        raise DataError(f"{path} Total row is garbled: {totals[0].strip()!r}") from None
+    if leakage < 0 or leakage != leakage:
+        raise DataError(f"{path} gives a leakage of {fields[3]}")
+    return leakage
+
+
 def main():
     parser = argparse.ArgumentParser(description="Violations and worst slacks of the routed controller")
     parser.add_argument("--reports", required=True, help="the flow's reports folder of the design")
     parser.add_argument("--logs", required=True, help="the flow's logs folder of the design")
     parser.add_argument("--corners", nargs="+", default=["slow", "fast"])
+    parser.add_argument("--leakage-supply", type=float, required=True,
+                        help="supply of the Liberty that the leakage report read, V")
     args = parser.parse_args()
 
     # ROUTING
@@ -181,10 +202,14 @@ def main():
                 raise DataError(f"the corner report has no {check} section for the corner {corner}")
         worst[check] = min(min(slacks[check, corner]) for corner in args.corners)
 
+    # LEAKAGE
+    leakage = leakage_power(os.path.join(args.reports, "6_leakage.rpt"))
+
     print_figures({
         "violations": listed + metrics[ANTENNA_NETS] + drawn,
         "setup_slack_ns": worst["setup"],
         "hold_slack_ns": worst["hold"],
+        "leakage_ua": 1e6 * leakage / args.leakage_supply,
     })
 
 

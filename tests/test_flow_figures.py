@@ -9,6 +9,7 @@ FILES = {
     "drc": ("reports", "5_route_drc.rpt", "flow_route_drc.rpt"),
     "gds": ("reports", "6_magic_drc.rpt", "flow_magic_drc.rpt"),
     "route": ("logs", "5_2_route.json", "flow_route.json"),
+    "leakage": ("reports", "6_leakage.rpt", "flow_leakage.rpt"),
 }
 
 
@@ -23,7 +24,8 @@ def lay_out(tmp_path, **texts):
 
 
 def run(folder, *extra):
-    return run_script("flow_figures.py", "--reports", folder / "reports", "--logs", folder / "logs", *extra)
+    return run_script("flow_figures.py", "--reports", folder / "reports", "--logs", folder / "logs",
+                      "--leakage-supply", "1.95", *extra)
 
 
 def path(group, kind, corner, slack):
@@ -60,7 +62,8 @@ def plain(setup_slow, setup_fast, hold_slow, hold_fast):
 def test_typed_reports(tmp_path):
     result = figures(run(lay_out(tmp_path)))
     assert result == {"violations": 6, "setup_slack_ns": pytest.approx(298.529, abs=1e-3),
-                      "hold_slack_ns": pytest.approx(0.1254, abs=1e-4)}
+                      "hold_slack_ns": pytest.approx(0.1254, abs=1e-4),
+                      "leakage_ua": pytest.approx(2.0, rel=1e-3)}
 
 
 def test_clean_route_counts_zero(tmp_path):
@@ -187,3 +190,32 @@ def test_broken_router_report_fails(tmp_path, text, message):
 ])
 def test_broken_gds_report_fails(tmp_path, text, message):
     assert refused(run(lay_out(tmp_path, gds=text)), message)
+
+
+# LEAKAGE
+
+def leakage_case():
+    return (CASES / "flow_leakage.rpt").read_text()
+
+
+def test_leakage_takes_the_total_column(tmp_path):
+    text = leakage_case().replace("3.90e-06", "7.80e-06")
+    assert figures(run(lay_out(tmp_path, leakage=text)))["leakage_ua"] == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("", "0 power tables"),
+    ("Total 1 2 3 4\n", "0 power tables"),
+    (leakage_case().replace("3.90e-06", "3.90e-0x"), "garbled"),
+    (leakage_case().replace("Total  ", "Totals "), "no single Total"),
+    (leakage_case() + leakage_case(), "2 power tables"),
+])
+def test_leakage_report_damaged(tmp_path, text, message):
+    assert refused(run(lay_out(tmp_path, leakage=text)), message)
+
+
+def test_leakage_needs_its_supply(tmp_path):
+    result = run_script("flow_figures.py", "--reports", lay_out(tmp_path) / "reports",
+                        "--logs", tmp_path / "logs")
+    assert result.returncode != 0 and result.stdout == ""

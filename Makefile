@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim checks crossings test clean
+.PHONY: all sim checks crossings model-params model-records test clean
 all: netlists
 
 include xschem/Makefile.inc
@@ -37,6 +37,15 @@ crossings: netlists
 	$(SIGNOFF) sim sim/crossings.toml psrr --corner ss_cold --at iload=2m > build/crossings/psrr.ss_cold_2m.log 2>&1
 	head -n 1 build/crossings/psrr.ss_cold_2m.log
 	$(PYTHON) sim/crossings_table.py build/crossings > doc/crossings.rst
+
+# Model parameters at the three corners, then the model's calibration over
+# 1000 offset draws and its load steps up to 2 mA, into doc/model_records.rst.
+# The offset spread is read from the last signoff run's values.csv.
+model-params: netlists
+	$(SIGNOFF) sim signoff/lipreg.toml model -j 2
+
+model-records: model-params
+	$(PYTHON) scripts/model_records.py --corners tt ss_cold ff_hot --jobs 2 --out doc/model_records.rst
 
 test: netlists
 	$(PYTHON) -m pytest tests -q

@@ -38,12 +38,14 @@ another run.
      - serious
      - Double injection between n2 and the pass gate. The margin is the worst
        over every unity crossing. Gain margin of at least 10 dB.
-     - loop bench, scripts/loopgain.py with its tests; the planted Rm fault
-     - Gain margin 14.5 dB or more. The planted fault with Rm three times too
-       large is not built yet. With the loop of this revision, Rm three times
-       too large still leaves 58.6 degrees and ten times 50.7 degrees at 50 uA
-       on the schematic, so that fault cannot fail phase_margin and needs
-       another target.
+     - loop bench, scripts/loopgain.py with its tests; the planted fault
+       fault_rm_ten_times, caught by phase_margin
+     - Gain margin 14.5 dB or more. Rm three times too large (L=42) leaves
+       51.8 degrees and 12.5 dB at ff_hot and 50 uA on the extracted core and
+       fails no row of the specification, so the planted fault is Rm ten times
+       too large (L=140, on the sheet and in the layout). It gives 38.0
+       degrees and 9.4 dB at ff_hot and 43.2 degrees at tt, both at 50 uA
+       (`signoff sim signoff/lipreg.toml loop` on a copy with its patch).
    * - 3. The feedforward current is set by the untrimmed offset of the Av*
        pair.
      - serious
@@ -83,10 +85,15 @@ another run.
        (divider_check.sp).
    * - 7. A Cm fault does not move the model.
      - moderate
-     - Model parameters come from block runs, Rm and Cm from an AC run of the
-       compensation leaf, and the model fault is Rm three times too large.
-     - model bench and its fault
-     - Not built yet; in signoff/pending.
+     - Model parameters come from block runs at the corner, Rm and Cm from an
+       AC run of the compensation leaf, and the model fault is Rm ten times too
+       large, since three times fails no row (finding 2).
+     - model bench and row model_undershoot at every corner; the model bench
+       on a copy with fault_rm_ten_times
+     - Undershoot of the model against the transistors 9.7, 6.4 and 4.7 % at
+       tt, ss_cold and ff_hot (`signoff sim signoff/lipreg.toml model`). With
+       the fault the model's Rm reads 32.7 kOhm against 3.86 kOhm and Cm 9.58
+       against 10.07 pF at tt, and gm1 and the trim step move with them.
    * - 8. A kept trim code is wrong at another temperature.
      - moderate, for the power-down state
      - The power-down state must re-run the search at each wake or keep the

@@ -333,3 +333,50 @@ are renumbered. The bench now reads v(xdut.xcore.xcm_rm) and takes the
 corner's step from the trim_span bench on the extracted core (2.81, 2.66 and
 3.08 mV at tt, ss_cold and ff_hot, chosen by the supply), so the implied code
 at a crossing corner uses the step of the corner with its supply.
+
+Model bench sweep of the extracted core
+---------------------------------------
+
+The first parameter deck swept fb across five copies of the extracted core
+with n1 free, to read the gate sink against n1. ngspice fell back to gmin
+stepping at every point and had not finished after 11 CPU minutes (plain
+ngspice at tt, outside signoff). n1 has a gain of 75 from fb and nothing else
+holds it. The sink table and the calibration pull-up now come from DC sweeps
+of the stage-2 leaf with n1 driven (4 s), and the extracted core is run only
+in the closed loop.
+
+First-stage gm traded against the n1 capacitance
+------------------------------------------------
+
+The first fit of n1 against fb in the extracted core took the branch
+admittance from the compensation leaf (3.86 kOhm, 10.07 pF) and gave
+gm1 = 62 uS with 9.7 pF at n1, where the devices and wires on n1 carry about
+0.1 pF (the model bench at tt). Below Rm's zero n1 and Cm move together, so
+only gm1/(Cm + C1) is well measured, and the core's own branch (4.10 kOhm
+with its switch, read from xcm_rm and xcm_rc) differs enough to move the
+split. The bench now takes Cm's current from the core's Rm-Cm node xcm_rc,
+and C1 from the extracted capacitors on n1, which gives gm1 = 32.4 uS and a
+gain of 75.1 at tt. The stage-1 leaf's short-circuit gm at the same bias is
+35 uS (DC sweep, outside the bench).
+
+Rm three times too large passes the loop rows
+---------------------------------------------
+
+With Rm at L=42 on the sheet and in the layout, the loop bench on the
+extracted core gave 51.8 degrees and 12.5 dB at ff_hot and 50 uA, and 58.8
+degrees or more elsewhere (`signoff sim signoff/lipreg.toml loop --samples 0`
+on a patched copy). Only the project row phase_margin_mismatch missed, at
+40.6 degrees in sample 8. The planted Rm fault is therefore Rm at L=140, ten
+times too large, which gives 38.0 degrees and 9.4 dB there.
+
+Controller searches at a keep enable after reset
+------------------------------------------------
+
+With the kept-code register of rtl/lipreg_ctrl.sv, valid is cleared by
+rst_n, so an enable with keep high right after reset runs a full search. In
+the model with the controller, an offset of +3 mV gave done 31.5 us after
+enable and code 14 where the loop should close at code 16 in about 11 us
+(benches/model_cal_tb.sv with keep raised before the first enable). The trim
+bench's first enable relies on the old behaviour for the error before trim,
+and its measure done_keep (done by 24 us) will find no event. The controller
+is not changed on this branch, and the case stands in signoff/pending.

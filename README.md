@@ -29,7 +29,7 @@ The specification's load range starts at 50 uA. The loop stays stable with only 
 
 ## Results
 
-The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels every row of the first table "on the schematic" because those blocks are not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. The regulator's run ends SIGNOFF OPEN, because the rows of the model, the controller's own bench and its flow are not built yet. They stand in signoff/pending. The last six rows are the project's own. The core's run ends SIGNOFF PASS with zero DRC errors, an LVS match and its planted layout fault caught.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels every row of the first table "on the schematic" because those blocks are not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. The regulator's run ends SIGNOFF OPEN, because the rows of the model, the controller's own bench and its flow were not built yet. They stand in signoff/pending, except the model's row, which this revision adds (below). The last six rows are the project's own. The core's run ends SIGNOFF PASS with zero DRC errors, an LVS match and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,6 +64,14 @@ The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` an
 |---|---|---|---|---|---|---|---|
 | Trim reach at the error amplifier's input, each way from mid-scale, extracted core alone | at least 15 | 20.374 | mV | ss_cold | 20.374 | 23.408 | met |
 
+The model's row was run alone with `signoff sim signoff/lipreg.toml model` at the three corners. The model and the transistors take the same 50 uA to 1 mA step with 5 us edges, the core extracted:
+
+| Corner | Transistors (mV) | Model (mV) | Error (%) |
+|---|---|---|---|
+| tt | 8.56 | 9.39 | 9.7 |
+| ss_cold | 9.77 | 10.40 | 6.4 |
+| ff_hot | 11.69 | 11.14 | 4.7 |
+
 ![Layout of the error amplifier core](doc/lipreg_erramp_layout.png)
 
 ## Set-up
@@ -73,7 +81,7 @@ make          # xschem netlists of every leaf, the core's GDS and the controller
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS.
+`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make model-records` takes the model's parameters at the three corners and writes its calibration over 1000 offset draws and its load steps up to 2 mA into doc/model_records.rst. It reads the offset spread from the last `signoff run` (build/signoff/lipreg/spec/values.csv). The model is described in doc/model.rst. `make checks` runs the block checks of the latch, the divider and the controller in d_cosim at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS.
 
 ## Tools
 
@@ -87,10 +95,10 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem,
 | xschem/draw/ | the script that types out the regular sheets, the trim DAC and the divider; every other sheet is edited as a sheet |
 | spice/ | hand-written wiring of the error amplifier core (`lipreg_erramp.spice`) and of the top with the controller (`lipreg.spice`) |
 | layout/ | the Magic Tcl script that draws the error amplifier core from the kit's device generators, and the script of its picture |
-| rtl/ | the SAR controller `lipreg_ctrl` |
-| benches/ | plain ngspice decks, one per bench, and block checks |
-| scripts/ | measurements that the decks' post steps run |
+| rtl/ | the SAR controller `lipreg_ctrl` and the real-number model `lipreg_model` |
+| benches/ | plain ngspice decks, one per bench, the model bench's block decks and its Icarus testbenches, and block checks |
+| scripts/ | measurements that the decks' post steps run, the model bench and the model records |
 | tests/ | tests of those measurements, with inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the regulator and of the drawn core, their locked limits and the pending list |
 | sim/ | the crossings configuration, run outside CI |
-| doc/ | design review table, design failure notes, crossings table and the layout picture |
+| doc/ | design review table, design failure notes, crossings table, the model and its records, and the layout picture |

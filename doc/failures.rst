@@ -389,3 +389,38 @@ while CAL is high, and the hold still ends where H falls through the
 threshold. The same check then gives 0.24, 0.66 and 10.2 nA at 0, 27 and
 85 C, and the drawn core passes DRC and LVS (`signoff run
 signoff/lipreg_erramp.toml`).
+
+Model bench sweep of the extracted core
+---------------------------------------
+
+The first parameter deck swept fb across five copies of the extracted core
+with n1 free, to read the gate sink against n1. ngspice fell back to gmin
+stepping at every point and had not finished after 11 CPU minutes (plain
+ngspice at tt, outside signoff). n1 has a gain of 75 from fb and nothing else
+holds it. The sink table and the calibration pull-up now come from DC sweeps
+of the stage-2 leaf with n1 driven (4 s), and the extracted core is run only
+in the closed loop.
+
+First-stage gm traded against the n1 capacitance
+------------------------------------------------
+
+The first fit of n1 against fb in the extracted core took the branch
+admittance from the compensation leaf (3.86 kOhm, 10.07 pF) and gave
+gm1 = 62 uS with 9.7 pF at n1, where the devices and wires on n1 carry about
+0.1 pF (the model bench at tt). Below Rm's zero n1 and Cm move together, so
+only gm1/(Cm + C1) is well measured, and the core's own branch (4.10 kOhm
+with its switch, read from xcm_rm and xcm_rc) differs enough to move the
+split. The bench now takes Cm's current from the core's Rm-Cm node xcm_rc,
+and C1 from the extracted capacitors on n1, which gives gm1 = 32.4 uS and a
+gain of 75.1 at tt. The stage-1 leaf's short-circuit gm at the same bias is
+35 uS (DC sweep, outside the bench).
+
+Rm three times too large passes the loop rows
+---------------------------------------------
+
+With Rm at L=42 on the sheet and in the layout, the loop bench on the
+extracted core gave 51.8 degrees and 12.5 dB at ff_hot and 50 uA, and 58.8
+degrees or more elsewhere (`signoff sim signoff/lipreg.toml loop --samples 0`
+on a patched copy). Only the project row phase_margin_mismatch missed, at
+40.6 degrees in sample 8. The planted Rm fault is therefore Rm at L=140, ten
+times too large, which gives 38.0 degrees and 9.4 dB there.

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -164,6 +165,10 @@ def parameters(bench, light, heavy):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Model parameters from block runs, and the model's load step")
+    parser.add_argument("--params-only", action="store_true",
+                        help="write model.params and stop, printing no figure")
+    arguments = parser.parse_args()
     bench = Bench()
 
     values = parameters(bench, LIGHT, HEAVY)
@@ -171,6 +176,8 @@ def main():
     with open(params, "w") as handle:
         for name, value in values:
             handle.write(f"{name} {value:.9g}\n")
+    if arguments.params_only:
+        return
 
     # TRANSISTORS
     bench.spice("model_step")

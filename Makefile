@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim checks crossings flow model-params model-records test clean
+.PHONY: all sim checks crossings flow model-params model-records plots test clean
 all: netlists
 
 include xschem/Makefile.inc
@@ -51,6 +51,11 @@ model-params: netlists
 
 model-records: model-params
 	$(PYTHON) scripts/model_records.py --corners tt ss_cold ff_hot --jobs 2 --out doc/model_records.rst
+
+# Datasheet curves and characteristics table from the last signoff run of the
+# regulator, into doc/
+plots:
+	$(PYTHON) scripts/datasheet_figures.py build/signoff/lipreg/spec --out doc
 
 test: netlists
 	$(PYTHON) -m pytest tests -q

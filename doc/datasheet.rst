@@ -122,3 +122,56 @@ high.
      - five bit trials of four cycles, MSB first (search only)
    * - 32 (12 with a kept code)
      - CAL falls, DONE rises
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from the sign-off run of this revision (``signoff run
+signoff/lipreg.toml``), written out by ``make plots`` from its table of
+figures. Each column gives the least and greatest figure at that corner over
+the loads and mismatch samples of the row. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V,
+85 C, low). Rows with mismatch use 10 fixed-seed samples. In every transistor
+bench the error amplifier core is simulated as extracted from its layout, and
+the pass device, divider, latch and kit buffers as schematics with junction
+areas. The controller runs as its RTL in d_cosim. Rows marked stretch gate
+nothing. The flow's rows time the routed controller at the kit's slow and
+fast Liberty within one run, and the logic rows run the RTL in Icarus, so they
+show under tt only.
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+.. figure:: startup.png
+   :width: 70 %
+
+   Enable, calibration and start-up at tt and 1 mA (startup bench of the
+   sign-off run). DONE rises 32 clock cycles after EN, and VOUT reaches 1 %
+   of 1.2 V a few microseconds later.
+
+.. figure:: load_step.png
+   :width: 70 %
+
+   Load step from 50 uA to 1 mA and back with 5 us edges at each corner
+   (step bench of the sign-off run), with the real-number model's step at tt
+   from the model bench of the same run.
+
+.. figure:: loop_gain.png
+   :width: 70 %
+
+   Return ratio by double injection between n2 and the pass gate at tt,
+   50 uA and 2 mA (loop bench of the sign-off run).
+
+.. figure:: psrr.png
+   :width: 70 %
+
+   Supply rejection at 1 mA against frequency at each corner (psrr bench of
+   the sign-off run).
+
+.. figure:: calibration.png
+   :width: 70 %
+
+   VOUT error at 1 mA before trim and after calibration for the 10 mismatch
+   samples at each corner (trim bench of the sign-off run).

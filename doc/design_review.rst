@@ -67,7 +67,11 @@ another run.
        trim_span at tt); cal_error at every corner
      - Error after calibration -2.0 to +1.3 mV over the three corners with 10
        samples each. See findings 12 and 13 for the code against the implied
-       code.
+       code. The controller's bench drives the real-number model with
+       offsets 0.3 step to either side of every trial level, with n1's
+       capacitance and gm1 from the extracted core at tt, and all 64
+       searches end at the expected code (`signoff sim signoff/lipreg.toml
+       logic`).
    * - 5. The error before trim cannot come from the same mismatch sample.
      - moderate
      - With the kept code's valid bit (finding 15), keep high no longer
@@ -84,7 +88,9 @@ another run.
        tt --samples 3`). The timer keeper of doc/failures.rst then
        renumbered the extracted core's devices, so the samples draw anew
        (-4.0 to +4.8 mV before trim, -1.4 to +0.5 mV after, same run). The
-       reset test of the controller is not built yet.
+       reset test (benches/lipreg_ctrl_reset_tb.sv) finds no unknown output
+       in 135 checks, in reset with every input unknown, then driven, then
+       through a search and a wake (`signoff sim signoff/lipreg.toml logic`).
    * - 6. The divider tap adds a pole to both paths.
      - moderate
      - Kit divider simulated as it is, legs of W=0.69 um at 1000 um2, pole
@@ -198,16 +204,21 @@ another run.
    * - 15. An aborted search leaves a partial code that keep reuses.
      - moderate, serious for the power-down state
      - A kept-code register loaded only when a search completes, with a
-       valid bit that rst_n clears and a search start drops. keep with the
-       bit clear starts a search. en low powers down without a clock.
+       valid bit that rst_n clears and that falls at every enable that will
+       search. keep with the bit clear starts a search. en low powers down
+       without a clock.
      - wake bench: a search, 60 us of power-down with the clock stopped,
        then a wake with keep high, at every corner, 50 uA and 2 mA; the
        controller's own bench and the reset test
      - Code 16 before, during and after power-down in all six runs. The wake
        closes the loop 11.3 us after en with no search, and VOUT is within
        1 % 14.9 to 16.3 us after en. bias_en and done fall 5 to 6 ns after
-       en with the clock stopped. The abort itself is exercised by no bench
-       yet, since the controller's own bench is not built.
+       en with the clock stopped. The controller's bench against the model
+       aborts in the settle cycles and at each of the five bits, and every
+       following enable with keep high searched again and ended at the new
+       code (382 checks, no failure, `signoff sim signoff/lipreg.toml logic`).
+       With the planted fault fault_bit_on_wrong_level the same bench
+       counts 89 failures (patched copy, Icarus, model parameters of tt).
    * - 16. The no-load loop is close to ringing at slow transistors with low
        resistors.
      - moderate

@@ -147,16 +147,31 @@ def plot_startup(run, out):
 
 
 def plot_step(run, out):
-    fig, axis = figure()
+    fig, (corners_axis, model_axis) = figure(5.0, 5.0, rows=2)
     for corner in CORNERS:
         wave = Waveform(run / "step" / corner / "step.txt", "time")
         inside = (wave.scale > 30e-6) & (wave.scale < 125e-6)
-        axis.plot(wave.scale[inside] * 1e6, 1e3 * (wave.real("v(vout)")[inside] - 1.2), label=corner)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VOUT - 1.2 V (mV)")
-    axis.set_title("50 uA to 1 mA and back, 5 us edges")
-    axis.legend()
-    axis.grid(alpha=0.3)
+        corners_axis.plot(wave.scale[inside] * 1e6, 1e3 * (wave.real("v(vout)")[inside] - 1.2), label=corner)
+    corners_axis.set_ylabel("VOUT - 1.2 V (mV)")
+    corners_axis.set_title("50 uA to 1 mA and back, 5 us edges")
+    corners_axis.legend()
+    corners_axis.grid(alpha=0.3)
+
+    # The model's record starts its ramp at zero, the transistors' at 40 us.
+    folder = run / "model" / "tt"
+    transistors = Waveform(folder / "model_step.txt", "time")
+    model = Waveform(folder / "model_step_model.txt", "time")
+    for wave, shift, label in ((transistors, 0.0, "transistors"), (model, 40e-6, "model")):
+        time = wave.scale + shift
+        vout = wave.real("v(vout)")
+        before = np.interp(40e-6, time, vout)
+        inside = time > 30e-6
+        model_axis.plot(time[inside] * 1e6, 1e3 * (vout[inside] - before), label=label)
+    model_axis.set_xlabel("time (us)")
+    model_axis.set_ylabel("VOUT change (mV)")
+    model_axis.set_title("tt, model against transistors")
+    model_axis.legend()
+    model_axis.grid(alpha=0.3)
     save(fig, out / "load_step.png")
 
 

@@ -30,8 +30,8 @@ rload vout 0 {1.2/iload}
 
 .control
 save v(vin) v(en) v(done) v(vout)
-tran 20n 120u
-meas tran vout_v avg v(vout) from=110u to=120u
+tran 20n 80u
+meas tran vout_v avg v(vout) from=70u to=80u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vin) v(en) v(done) v(vout)

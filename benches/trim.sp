@@ -1,4 +1,4 @@
-lipreg trim: error at mid-scale, after calibration, and after a re-enable at light load, in one run
+lipreg trim: error after calibration, after a re-enable at light load, and at mid-scale, in one run
 .include ../spice/lipreg.spice
 .include ../spice/lipreg_erramp.spice
 .param vdd=1.8 iload=1m
@@ -12,21 +12,20 @@ vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 1u
 
 * CLOCK AND CONTROL
-* The first enable runs with the trim lines held at mid-scale by the test
-* multiplexers, so its search reaches no trim switch and the loop closes at
-* code 16. The second enable, 3 us after a disable at iload, calibrates. The
-* third follows a 1 us disable at 50 uA, while VOUT is still up, and
-* calibrates again.
+* The first enable calibrates. The second follows a 1 us disable at 50 uA,
+* while VOUT is still up, and calibrates again. The third has keep high, so
+* it closes the loop without a search, while the test multiplexers hold the
+* trim lines at mid-scale.
 vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0 1.2u 0 1.205u {vdd})
 rrst rst_source rst_n 1k
-ven en_source 0 pwl(0 0 2u 0 2.005u {vdd} 50u {vdd} 50.005u 0 53u 0 53.005u {vdd}
-+ 107u {vdd} 107.005u 0 108u 0 108.005u {vdd})
+ven en_source 0 pwl(0 0 2u 0 2.005u {vdd} 55u {vdd} 55.005u 0 56u 0 56.005u {vdd}
++ 106u {vdd} 106.005u 0 109u 0 109.005u {vdd})
 ren en_source en 1k
-vkeep keep_source 0 0
+vkeep keep_source 0 pwl(0 0 106u 0 106.005u {vdd})
 rkeep keep_source keep 1k
-vselect select_source 0 pwl(0 {vdd} 51u {vdd} 51.005u 0)
+vselect select_source 0 pwl(0 0 107u 0 107.005u {vdd})
 rselect select_source select 1k
 
 * REGULATOR
@@ -42,8 +41,8 @@ xanalog vin 0 vout vref ibias t4 t3 t2 t1 t0 cal bias_en strobe cmp lipreg_analo
 * The load is a conductance that draws iload at 1.2 V, so it draws nothing
 * while the output is down. It steps to 50 uA and back with 1 us edges.
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
-vconductance conductance 0 pwl(0 {iload/1.2} 104u {iload/1.2} 105u {50u/1.2} 141u {50u/1.2}
-+ 142u {iload/1.2})
+vconductance conductance 0 pwl(0 {iload/1.2} 53u {iload/1.2} 54u {50u/1.2} 90u {50u/1.2}
++ 91u {iload/1.2})
 bload vout 0 i = v(vout) * v(conductance)
 
 * TEST MULTIPLEXERS
@@ -62,48 +61,48 @@ xmux0 trim0 low select 0 0 vin vin mux0 sky130_fd_sc_hd__mux2_1
 * xcm becomes xcm_rm.
 save v(vout) v(done) v(vin) i(vin) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xanalog.xcore.xcm_rm)
-tran 20n 160u
+tran 20n 140u
 
 * EVENTS
 * Each done edge must fall before its window, or the run is void.
-meas tran done_pre when v(done)=0.9 rise=1 to=44u
-meas tran done_cal when v(done)=0.9 rise=2 to=97u
-meas tran done_reenable when v(done)=0.9 rise=3 to=152u
+meas tran done_cal when v(done)=0.9 rise=1 to=44u
+meas tran done_reenable when v(done)=0.9 rise=2 to=98u
+meas tran done_pre when v(done)=0.9 rise=3 to=130u
 
 * OUTPUT IN EACH STATE, AT ILOAD
-meas tran vout_pre avg v(vout) from=44u to=49.5u
-meas tran vout_post avg v(vout) from=97u to=103.5u
-meas tran vout_reenable avg v(vout) from=152u to=159.5u
-meas tran supply_current avg i(vin) from=97u to=103.5u
+meas tran vout_post avg v(vout) from=46u to=52.5u
+meas tran vout_reenable avg v(vout) from=99u to=105.5u
+meas tran vout_pre avg v(vout) from=132u to=139.5u
+meas tran supply_current avg i(vin) from=46u to=52.5u
 
 * RM WHILE THE RE-ENABLE SEARCHES
-meas tran rm_low min v(xanalog.xcore.xcm_rm) from=111.5u to=139u
-meas tran rm_high max v(xanalog.xcore.xcm_rm) from=111.5u to=139u
+meas tran rm_low min v(xanalog.xcore.xcm_rm) from=59.5u to=87u
+meas tran rm_high max v(xanalog.xcore.xcm_rm) from=59.5u to=87u
 
 * CODES
 * The mid-scale phase is read on the trim lines, the searches on the
 * controller's own outputs, which the multiplexers pass after 51 us.
 let half = 0.8
-meas tran mid4 find v(t4) at=49u
-meas tran mid3 find v(t3) at=49u
-meas tran mid2 find v(t2) at=49u
-meas tran mid1 find v(t1) at=49u
-meas tran mid0 find v(t0) at=49u
-meas tran cal4 find v(t4) at=103u
-meas tran cal3 find v(t3) at=103u
-meas tran cal2 find v(t2) at=103u
-meas tran cal1 find v(t1) at=103u
-meas tran cal0 find v(t0) at=103u
-meas tran out4 find v(trim4) at=103u
-meas tran out3 find v(trim3) at=103u
-meas tran out2 find v(trim2) at=103u
-meas tran out1 find v(trim1) at=103u
-meas tran out0 find v(trim0) at=103u
-meas tran re4 find v(t4) at=159u
-meas tran re3 find v(t3) at=159u
-meas tran re2 find v(t2) at=159u
-meas tran re1 find v(t1) at=159u
-meas tran re0 find v(t0) at=159u
+meas tran mid4 find v(t4) at=139u
+meas tran mid3 find v(t3) at=139u
+meas tran mid2 find v(t2) at=139u
+meas tran mid1 find v(t1) at=139u
+meas tran mid0 find v(t0) at=139u
+meas tran cal4 find v(t4) at=52u
+meas tran cal3 find v(t3) at=52u
+meas tran cal2 find v(t2) at=52u
+meas tran cal1 find v(t1) at=52u
+meas tran cal0 find v(t0) at=52u
+meas tran out4 find v(trim4) at=52u
+meas tran out3 find v(trim3) at=52u
+meas tran out2 find v(trim2) at=52u
+meas tran out1 find v(trim1) at=52u
+meas tran out0 find v(trim0) at=52u
+meas tran re4 find v(t4) at=105u
+meas tran re3 find v(t3) at=105u
+meas tran re2 find v(t2) at=105u
+meas tran re1 find v(t1) at=105u
+meas tran re0 find v(t0) at=105u
 let code_pre = 16 * (mid4 gt half) + 8 * (mid3 gt half) + 4 * (mid2 gt half) + 2 * (mid1 gt half) + (mid0 gt half)
 let code = 16 * (cal4 gt half) + 8 * (cal3 gt half) + 4 * (cal2 gt half) + 2 * (cal1 gt half) + (cal0 gt half)
 let code_controller = 16 * (out4 gt half) + 8 * (out3 gt half) + 4 * (out2 gt half) + 2 * (out1 gt half) + (out0 gt half)
@@ -114,7 +113,7 @@ let code_reenable = 16 * (re4 gt half) + 8 * (re3 gt half) + 4 * (re2 gt half) +
 * cannot be probed here. The step is the trim_span bench's step_mv on the
 * extracted core at the corner of the same supply (tt 2.81, ss_cold 2.66,
 * ff_hot 3.08 mV); the crossing corners take the value of their supply.
-meas tran supply find v(vin) at=49u
+meas tran supply find v(vin) at=52u
 let step_mv = 2.81
 if supply < 1.7
   let step_mv = 2.66

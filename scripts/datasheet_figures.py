@@ -106,7 +106,9 @@ def characteristics(rows, values):
         if not figures:
             raise DataError(f"the run has no figure for row {row['name']}")
         bench = row["figure"].split(".")[0]
-        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        about = row.get("about", row["name"])
+        if row.get("stretch") and not any(word in about for word in ("stretch", "reported")):
+            about += " (stretch)"
         cells = [range_text(figures[corner]) if corner in figures else "" for corner in CORNERS]
         lines += [f"   * - {about}"] + [f"     - {cell}" for cell in cells] + [
             f"     - {limit_text(row)}",

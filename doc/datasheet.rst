@@ -175,3 +175,101 @@ Typical curves
 
    VOUT error at 1 mA before trim and after calibration for the 10 mismatch
    samples at each corner (trim bench of the sign-off run).
+
+Real-number model
+-----------------
+
+rtl/lipreg_model.sv models the loop, the calibration path and the latch for
+Icarus, and every parameter comes from a block run at the corner (the core's
+gain, offset and trim step from the extracted core, Rm and Cm from an AC run
+of the compensation leaf, the gate node, the pass device and gmf·Av* from
+their leaves). The model bench of the sign-off run compares the model's
+50 uA to 1 mA step with the transistors' at each corner (row
+model_undershoot above, and the lower curve of the load-step figure). The
+controller's testbench runs against the same model, and the records that are
+too long for CI, the calibration over 1000 offset draws per corner and the
+load step up to 2 mA, are in doc/model_records.rst (``make model-records``).
+
+Controller
+----------
+
+The controller is placed and routed by the stock OpenROAD flow for sky130hd
+and timed at the kit's slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V)
+Liberty with a 5 % derate (doc/flow.rst). It holds 32 flip-flops on a die of
+68.9 by 68.9 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset; clears the kept code and its valid bit
+   * - en
+     - input
+     - synchronised on two edges; low clears the sequencer at once
+   * - keep
+     - input
+     - sampled with en; with a valid code, close the loop without a search
+   * - cmp
+     - input
+     - latch decision, read on the rising edge after each strobe
+   * - trim[4:0]
+     - output
+     - search register during a search, kept code otherwise
+   * - cal, bias_en
+     - output
+     - calibration state and bias enable
+   * - strobe_en
+     - output
+     - enables the strobe gate for the low half of the fourth cycle of a bit
+   * - done
+     - output
+     - loop closed
+
+Comparison with the SMGFC paper
+-------------------------------
+
+The loop uses the structure of "An improved frequency compensation technique
+for low-power low-voltage three-stage operational amplifiers with high
+capacitive loads", Sec. 2 and Fig. 1: one Rm-Cm branch from the output to the
+first stage, and a feedforward transconductor driven through a voltage
+amplifier. That amplifier gives 74 dB, 52 degrees and 21.9 MHz of
+gain-bandwidth into 300 pF from 1.2 V, at 0.24 mW in 180 nm CMOS. Here the
+third stage is the pass device, the load is 500 pF with 50 uA to 2 mA
+through it, and the whole regulator draws under 30 uA from 1.8 V at no load.
+We had to change two points of the paper's scheme:
+
+- The gate node is loaded by a replica diode of the pass device, so its
+  resistance follows the load and its pole stays above the inner Miller
+  loop's crossover (design review finding 1). The paper's high-impedance
+  second-stage output would leave a right-half-plane pair at light load.
+- The feedforward amplifier is AC-coupled to gmf, because its gain would
+  turn its own offset into a large error in the sink current (finding 3).
+
+At tt the return ratio at the pass gate crosses unity at 3.1 to 4.8 MHz with
+63 to 91 degrees of margin over the load range (loop bench of the sign-off
+run).
+
+Limits of use
+-------------
+
+- The loop is stable with only the divider's current as load (no-load phase
+  margin of at least 30 degrees over the corners and crossings,
+  doc/crossings.rst), but every row is held from 50 uA up.
+- A wake with a kept code does not search again. The trim step rises about
+  13 % from 0 to 85 C, so a part whose offset lies beyond the specified trim
+  reach of ±15 mV at the input should enable with keep low after a large
+  change of temperature (row trim_step_drift).
+- The controller's leakage in power-down is taken from the kit's Liberty,
+  because d_cosim draws no current.
+- The pass device, divider and latch are simulated as schematics with
+  junction areas. Only the error amplifier core is drawn.
+- The output noise is an estimate from .noise of the closed loop after
+  calibration, because ngspice has no periodic noise analysis. It counts the
+  1 kOhm source of VREF but not the reference's own noise.

@@ -12,9 +12,10 @@ scripts/flow_figures.py reads from the reports.
 Results
 -------
 
-The figures come from `signoff sim signoff/lipreg.toml flow --corner tt -j 2`
-of this revision, which took 1 minute 55 seconds of wall time on 2 cores. Its reports lie
-in build/signoff/lipreg.sim.flow/spec/flow/tt/flow.
+The figures come from the flow bench of the sign-off run of this revision
+(`signoff run signoff/lipreg.toml`), whose reports lie in
+build/signoff/lipreg/spec/flow/tt/flow. The bench took about 2 minutes of
+wall time on 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -24,24 +25,24 @@ in build/signoff/lipreg.sim.flow/spec/flow/tt/flow.
      - Fast
      - Printed
      - Row
-   * - setup_slack_ns (cmp to code[1])
-     - 297.18
-     - 298.99
-     - 297.18
+   * - setup_slack_ns (cmp to code[3])
+     - 296.05
+     - 298.78
+     - 296.05
      - at least 0
-   * - recovery slack, ns (rst_n to en_sync[0])
-     - 497.74
-     - 499.05
+   * - recovery slack, ns (rst_n to keep_sync[0])
+     - 497.69
+     - 499.03
      - in setup_slack_ns
      -
    * - hold_slack_ns (bias_en to itself)
-     - 0.841
-     - 0.233
-     - 0.233
+     - 0.834
+     - 0.231
+     - 0.231
      - at least 0
-   * - removal slack, ns (rst_n to kept[2])
-     - 0.811
-     - 0.309
+   * - removal slack, ns (rst_n to valid)
+     - 0.830
+     - 0.319
      - in hold_slack_ns
      -
    * - violations
@@ -49,11 +50,15 @@ in build/signoff/lipreg.sim.flow/spec/flow/tt/flow.
      -
      - 0
      - at most 0
+   * - leakage_ua, ff, 100 C, 1.95 V
+     -
+     -
+     - 1.12
+     - at most 1.6 (power_down_logic_hot)
 
 The router reported no violation and the antenna check no net, and Magic
-found no error in the GDS. The block holds 32 flip-flops and 600 cells, 378 of
-them fill and 22 timing repair buffers, on a die of 68.55 by 68.55 um at 46 %
-utilisation.
+found no error in the GDS. The routed netlist holds 32 flip-flops among 176
+standard cells (fill and tap cells aside) on a die of 68.9 by 68.9 um.
 
 Figures
 -------
@@ -68,6 +73,11 @@ Figures
   so recovery counts as setup and removal as hold.
 - The report must show an empty `check_setup`, a time unit, and every path
   with its corner. Otherwise the script fails.
+- leakage_ua is the total leakage that OpenSTA's `report_power` gives for
+  the routed netlist (6_final.v) with the kit's ff, 100 C, 1.95 V Liberty,
+  divided by 1.95 V. The controller stays powered in power-down to keep the
+  code, and d_cosim draws no current, so this is the logic's share of the
+  power-down current. The Liberty's leakage is per cell and not per state.
 
 Settings
 --------

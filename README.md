@@ -37,7 +37,13 @@ The controller keeps the trim code of the last completed search in its own regis
 | en | high starts the sequence; low powers the regulator down at once, with no clock needed |
 | keep | sampled at enable: high with a valid code closes the loop at the kept code after the settle cycles, otherwise the enable searches |
 
-In power-down BIAS_EN is low, which turns the bias off and pulls the pass gate to VIN, and the trim lines hold the kept code. The clock may stop, and the code is kept while rst_n stays high. The system's 1 uA bias input still flows into its diode until the system turns it off. A wake (en with keep high and a valid code) takes 12 clock cycles to done, and VOUT is within 1 % 14.9 to 16.3 us after en at the three corners, at 50 uA and 2 mA. A wake does not search again, so the kept code carries its temperature error. The rows trim_drift_warmed and trim_drift_cooled hold it for the mismatch samples, whose codes lie near mid-scale. A code 16 steps from mid-scale would move 5.6 to 5.7 mV between 0 and 85 C, more than the 4.2 mV that the error budget leaves, so the row trim_step_drift is not met and stands in signoff/pending. Where the die may have changed temperature by much, an enable with keep low searches again.
+In power-down BIAS_EN is low, which turns the bias off and pulls the pass gate to VIN, and the trim lines hold the kept code. The clock may stop, and the code is kept while rst_n stays high. The system's 1 uA bias input still flows into its diode until the system turns it off. A wake (en with keep high and a valid code) takes 12 clock cycles to done, and VOUT is within 1 % 14.9 to 16.3 us after en at the three corners, at 50 uA and 2 mA. A wake does not search again, so the kept code carries its temperature error, because the trim step rises about 13 % from 0 to 85 C. The rows trim_drift_warmed and trim_drift_cooled hold the error at the other end of the range for the mismatch samples, whose codes lie near mid-scale, and trim_step_drift holds the drift of a part at the trim's specified reach of 15 mV at the input (about 11 codes from mid-scale) to the 4.2 mV that the error budget leaves. A code at the end of the range (16 steps) would move 5.6 to 5.7 mV, so where the die may have changed temperature by much and the offset may lie beyond the specified reach, an enable with keep low searches again.
+
+## Controller, model and flow
+
+The controller `lipreg_ctrl` (rtl/lipreg_ctrl.sv) runs in d_cosim under Icarus in every whole-circuit bench. Its own testbench (benches/lipreg_ctrl_tb.sv) drives it against the real-number model of the regulator (rtl/lipreg_model.sv), whose parameters the model bench takes from block runs at the typical corner. It checks every code from 0 to 31 with offsets 0.3 step to either side of each trial level, an abort in the settle cycles and at every bit, keep with and without a valid code, en across a clock edge, and the clock stopped in power-down, and counts each failed check. The reset test (benches/lipreg_ctrl_reset_tb.sv) fails on any unknown output after reset with the inputs unknown and then driven. flow/run.sh takes the controller through the stock OpenROAD flow for sky130hd (doc/flow.rst).
+
+The model follows the loop's equations, and every parameter comes from a block run at the corner (doc/model.rst). The model bench compares its 50 uA to 1 mA load step with the transistors' at each corner. Records too long for CI, the calibration over 1000 offset draws and the load step up to 2 mA, are in doc/model_records.rst. The datasheet is doc/datasheet.rst.
 
 ## Results
 
@@ -93,11 +99,11 @@ make          # xschem netlists of every leaf, the core's GDS and the controller
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider, the controller in d_cosim and the leaf currents after a long power-down at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS. `make flow` places and routes the controller with the stock OpenROAD flow into build/flow and prints its violations and worst slacks (doc/flow.rst). `make model-records` takes the model's parameters at the three corners and writes its calibration over 1000 offset draws and its load steps up to 2 mA into doc/model_records.rst. It reads the offset spread from the last `signoff run` (build/signoff/lipreg/spec/values.csv). The model is described in doc/model.rst.
+`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider, the controller in d_cosim and the leaf currents after a long power-down at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout picture from the GDS. `make flow` places and routes the controller with the stock OpenROAD flow into build/flow and prints its violations and worst slacks (doc/flow.rst). `make model-records` takes the model's parameters at the three corners and writes its calibration over 1000 offset draws and its load steps up to 2 mA into doc/model_records.rst. It reads the offset spread from the last `signoff run` (build/signoff/lipreg/spec/values.csv). The model is described in doc/model.rst. `make plots` draws the datasheet's curves and writes its table of characteristics (doc/characteristics.rst) from the last `signoff run` of the regulator.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic 8.3, netgen and KLayout (for the core's layout, DRC and LVS), the OpenROAD flow scripts under `FLOW_HOME` with openroad and yosys (for the controller), Python 3 with numpy and pytest, the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/lipreg.toml` simulates every bench at the corners and mismatch samples of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`, which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem, Magic 8.3, netgen and KLayout (for the core's layout, DRC and LVS), the OpenROAD flow scripts under `FLOW_HOME` with openroad and yosys (for the controller), Python 3 with numpy, pytest and matplotlib (for `make plots`), the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run signoff/lipreg.toml` simulates every bench at the corners and mismatch samples of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means every failure is on the list in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 

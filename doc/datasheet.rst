@@ -25,7 +25,7 @@ Features:
 - offset trimmed at every enable in about 32 us, or a kept code restored in
   12 clock cycles
 - power-down with the trim code held, also with the clock stopped
-- error amplifier core drawn in Magic (42,542 um2), DRC clean and LVS matched
+- error amplifier core drawn in Magic (43,920 um2), DRC clean and LVS matched
 - controller in synthesisable SystemVerilog, placed and routed on sky130hd
 
 .. figure:: lipreg_erramp_layout.png

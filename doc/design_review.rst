@@ -53,7 +53,7 @@ another run.
        triode NMOS pair. The gate is reset while CAL is high and for about
        9 us after.
      - iq with 10 samples; the trim bench's supply current
-     - 26.3 to 28.6 uA at no load over 10 samples at tt. Two earlier bias
+     - 25.9 to 28.5 uA at no load over 10 samples at tt. Two earlier bias
        networks read up to 320 uA and 34 uA (doc/failures.rst).
    * - 4. One clock cycle per decision is too short for n1, and a plain SAR
        leaves a residual of zero to one step.
@@ -65,7 +65,7 @@ another run.
      - trim bench at tt printing the final code beside the code that the
        error before trim implies (16 less the error over the 2.78 mV step of
        trim_span at tt); cal_error at every corner
-     - Error after calibration -2.0 to +1.3 mV over the three corners with 10
+     - Error after calibration -3.0 to +2.3 mV over the three corners with 10
        samples each. See findings 12 and 13 for the code against the implied
        code. The controller's bench drives the real-number model with
        offsets 0.3 step to either side of every trial level, with n1's
@@ -82,7 +82,7 @@ another run.
      - trim bench, both figures from one run and one sample; the bench
        stops with an error when the trim lines miss code 16 or the
        controller's code
-     - Error before trim -2.1 to +3.7 mV at 1 mA, printed for every sample.
+     - Error before trim -4.3 to +5.1 mV at 1 mA, printed for every sample.
        With the multiplexers, samples 1 to 3 at tt repeated the figures of
        the keep-high bench (`signoff sim signoff/lipreg.toml trim --corner
        tt --samples 3`). The timer keeper of doc/failures.rst then
@@ -140,9 +140,11 @@ another run.
        the project rows trim_drift_warmed and trim_drift_cooled.
      - trim_drift bench, 10 samples at tt: search at one end of the range,
        error at the other, same netlist and sample
-     - 1.9 mV at 85 C with the code found at 0 C, 1.4 mV at 0 C with the
-       code found at 85 C. Error before trim spans -2.1 to +3.7 mV at the
-       output over 30 samples, so the 12 mV case lies beyond the samples run.
+     - -1.3 to +2.3 mV at 85 C with the code found at 0 C, -1.8 to +0.4 mV
+       at 0 C with the code found at 85 C. Error before trim spans -4.3 to
+       +5.1 mV at the output over 30 samples, so the 12 mV case lies beyond
+       the samples run. trim_step_drift covers a part at the trim's reach
+       (finding 8).
    * - 10. During a search that follows a disable, the floating Rm-Cm node
        (RM) sits below VSS and the open Miller switch draws current from n1
        (ff_hot, code 14 where 15 is right).
@@ -153,9 +155,10 @@ another run.
      - trim bench: a 1 us disable at 50 uA and a second search in the same
        transient, RM printed; project row cal_error_reenable at every corner
        with 10 samples
-     - RM 0.588 to 0.603 V during the second search. The second search ends
-       at the code of the first in all 30 samples. Error after it -2.0 to
-       +1.3 mV.
+     - RM 0.589 to 0.603 V during the second search. The second search ends
+       at the code of the first in 27 of 30 samples, and one code away in
+       three samples at ff_hot whose code lies near a trial level. Error after
+       it -3.0 to +2.9 mV.
    * - 11. The phase margin at ff_hot and 50 uA rises and falls with VIN,
        because the short pass device's DIBL raises the replica ratio.
      - serious
@@ -176,10 +179,11 @@ another run.
        code and the code implied by the error before trim over the corner's
        own step (trim_span on the extracted core at the same supply).
      - trim bench at every corner with 10 samples
-     - The final code lies -0.66 to +0.43 codes from the implied code in all
-       30 samples, so every error after calibration is within one step of
-       zero. Error after calibration -2.0 to +1.3 mV, before trim -2.1 to
-       +3.7 mV.
+     - The final code lies -0.79 to +0.83 codes from the implied code in the
+       30 samples. Error after calibration -3.0 to +2.3 mV, before trim -4.3
+       to +5.1 mV. The largest, -3.0 mV at ss_cold (sample 8), is 1.13 steps
+       of 2.66 mV, so the aim of one step is missed there by 0.35 mV, well
+       inside the 10 mV limit.
    * - 13. The fixed calibration pull-up matches the gate sink at 1 mA only at
        tt.
      - moderate
@@ -200,7 +204,8 @@ another run.
        offset (a 20 mV offset moves FO by 8 to 11 mV).
      - project row phase_margin_mismatch, 50 uA, 10 samples at ss_cold and
        ff_hot
-     - 49.2 to 76.6 degrees on the extracted core, worst at ff_hot sample 5.
+     - 45.7 to 77.7 degrees on the extracted core, worst at ff_hot sample 2,
+       0.7 degrees above the limit.
    * - 15. An aborted search leaves a partial code that keep reuses.
      - moderate, serious for the power-down state
      - A kept-code register loaded only when a search completes, with a

@@ -47,36 +47,44 @@ The model follows the loop's equations, and every parameter comes from a block r
 
 ## Results
 
-The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels every row of the first table "on the schematic" because those blocks are not drawn. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. The regulator's run ends SIGNOFF OPEN, because the rows of the model, the controller's own bench and its flow were not built yet. They stand in signoff/pending, except the model's row, which this revision adds (below). The last six rows are the project's own. The core's run ends SIGNOFF PASS with zero DRC errors, an LVS match and its planted layout fault caught.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels the rows of the first table "on the schematic" because those blocks are not drawn. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. Both runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own. The core's run has zero DRC errors and an LVS match, and the core is 43,920 um2. Stretch rows gate nothing: quiescent current misses 15 uA (25.9 to 28.5 uA) and phase margin misses 60 degrees at ff_hot and 50 uA (56.1 degrees). The phase margin with mismatch at ff_hot and 50 uA comes within 0.8 degrees of its 45-degree limit in one sample. On 8 cores the regulator's run took 16 minutes (116 CPU minutes), and a whole CI run about 20 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | VOUT after enable and calibration, 1 mA, typical corner | at least 1.188, at most 1.212 | 1.2009 | V | tt iload=1m | 1.2009 | 1.2009 | met on the schematic |
 | VOUT after enable and calibration, 50 uA and 2 mA | at least 1.188, at most 1.212 | 1.2065 | V | ff_hot iload=50u | 1.198 | 1.2065 | met on the schematic |
 | Enable to VOUT within 1 % with calibration done | at most 100 | 36.49 | us | ss_cold iload=2m | 35.138 | 36.49 | met on the schematic |
-| Quiescent current at no load | at most 35 | 28.647 | uA | tt sample 6 | 26.346 | 28.647 | met on the schematic |
-| Quiescent current at no load (stretch) | at most 15 | 28.647 | uA | tt sample 6 | 26.346 | 28.647 | missed on the schematic (stretch) |
+| Quiescent current at no load | at most 35 | 28.461 | uA | tt sample 8 | 25.911 | 28.461 | met on the schematic |
+| Quiescent current at no load (stretch) | at most 15 | 28.461 | uA | tt sample 8 | 25.911 | 28.461 | missed on the schematic (stretch) |
 | Loop phase margin at 50 uA, 1 mA and 2 mA | at least 45 | 56.052 | deg | ff_hot iload=50u | 56.052 | 92.745 | met on the schematic |
 | Loop gain margin at 50 uA, 1 mA and 2 mA | at least 10 | 14.537 | dB | ff_hot iload=50u | 14.537 | 39.198 | met on the schematic |
 | Loop phase margin (stretch) | at least 60 | 56.052 | deg | ff_hot iload=50u | 56.052 | 92.745 | missed on the schematic (stretch) |
-| VOUT error after calibration at 1 mA, with mismatch | at least -10, at most 10 | -2.011 | mV | ss_cold iload=1m sample 10 | -2.011 | 1.277 | met on the schematic |
-| VOUT error before trim at 1 mA, with mismatch (reported) | no limit | -0.139 | mV | tt iload=1m sample 1 | -2.147 | 3.697 | measured on the schematic (stretch) |
+| VOUT error after calibration at 1 mA, with mismatch | at least -10, at most 10 | -3.005 | mV | ss_cold iload=1m sample 8 | -3.005 | 2.332 | met on the schematic |
+| VOUT error before trim at 1 mA, with mismatch (reported) | no limit | -3.983 | mV | tt iload=1m sample 1 | -4.269 | 5.105 | measured on the schematic (stretch) |
 | Trim reach at the first-stage input, each way from mid-scale | at least 15 | 20.374 | mV | ss_cold | 20.374 | 23.408 | met on the schematic |
 | Supply rejection at 10 kHz, 1 mA | at least 36 | 53.06 | dB | ss_cold iload=1m | 53.06 | 56.613 | met on the schematic |
 | Load step 50 uA to 1 mA in 5 us, undershoot | at most 150 | 11.693 | mV | ff_hot | 8.558 | 11.693 | met on the schematic |
 | Load step 1 mA to 50 uA in 5 us, overshoot | at most 150 | 7.484 | mV | ss_cold | 5.581 | 7.484 | met on the schematic |
-| Load-step undershoot, real-number model against transistors | at most 20 |  | % |  |  |  | not measured |
-| Self-checking controller bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routed controller, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
-| Controller setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| VOUT error at 85 C with the code found at 0 C, 1 mA, with mismatch | at least -10, at most 10 | 1.9471 | mV | tt sample 4 | -0.30248 | 1.9471 | met on the schematic |
-| VOUT error at 0 C with the code found at 85 C, 1 mA, with mismatch | at least -10, at most 10 | 1.3958 | mV | tt sample 4 | -1.0699 | 1.3958 | met on the schematic |
+| Load-step undershoot, real-number model against transistors | at most 20 | 9.7215 | % | tt | 4.7002 | 9.7215 | met on the schematic |
+| Self-checking controller bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Routed controller, DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller setup slack, slow and fast corners, 5 % derate | at least 0 | 296.05 | ns | tt | 296.05 | 296.05 | met |
+| Controller hold slack, slow and fast corners, 5 % derate | at least 0 | 0.2305 | ns | tt | 0.2305 | 0.2305 | met |
+| VOUT error at 85 C with the code found at 0 C, 1 mA, with mismatch | at least -10, at most 10 | 2.2871 | mV | tt sample 7 | -1.3264 | 2.2871 | met on the schematic |
+| VOUT error at 0 C with the code found at 85 C, 1 mA, with mismatch | at least -10, at most 10 | -1.796 | mV | tt sample 9 | -1.796 | 0.36586 | met on the schematic |
+| VOUT change from 0 to 85 C with a kept code that cancels 15 mV at the input | at least -4.2, at most 4.2 | 4.0438 | mV | tt sample 4 | 3.7696 | 4.0438 | met on the schematic |
 | First-stage tail, drain-source voltage beyond saturation, 0.6 V input common mode | at least 0 | 243.45 | mV | ss_cold | 243.45 | 243.45 | met on the schematic |
-| Loop phase margin at 50 uA with mismatch, slow and fast corners | at least 45 | 49.19 | deg | ff_hot iload=50u sample 5 | 49.19 | 76.633 | met on the schematic |
-| VOUT error at 1 mA after a 1 us disable at 50 uA and a new search, with mismatch | at least -10, at most 10 | -2.02 | mV | ss_cold iload=1m sample 10 | -2.02 | 1.276 | met on the schematic |
-| VOUT after enable and calibration, 50 uA and 2 mA, fast corner with mismatch | at least 1.188, at most 1.212 | 1.2067 | V | ff_hot iload=50u sample 6 | 1.195 | 1.2067 | met on the schematic |
+| Loop phase margin at 50 uA with mismatch, slow and fast corners | at least 45 | 45.738 | deg | ff_hot iload=50u sample 2 | 45.738 | 77.709 | met on the schematic |
+| VOUT error at 1 mA after a 1 us disable at 50 uA and a new search, with mismatch | at least -10, at most 10 | -3.004 | mV | ss_cold iload=1m sample 8 | -3.004 | 2.894 | met on the schematic |
+| VOUT after enable and calibration, 50 uA and 2 mA, fast corner with mismatch | at least 1.188, at most 1.212 | 1.2075 | V | ff_hot iload=50u sample 9 | 1.1936 | 1.2075 | met on the schematic |
+| Supply current in power-down, clock stopped, code kept, 50 uA load | at most 10 | 1.0026 | nA | tt iload=50u | 1.0026 | 1.0026 | met on the schematic |
+| Supply current in power-down, analog blocks and buffers, fast hot corner, 50 uA load | at most 400 | 79.341 | nA | ff_hot iload=50u | 79.341 | 79.341 | met on the schematic |
+| Controller leakage in power-down, routed netlist, fast hot Liberty | at most 1.6 | 1.1231 | uA | tt | 1.1231 | 1.1231 | met |
+| Wake with keep high and a kept code to VOUT within 1 %, 50 uA and 2 mA | at most 20 | 16.301 | us | ss_cold iload=2m | 14.932 | 16.301 | met on the schematic |
+| Trim code in power-down and after a wake, changes against the searched code | at most 0 | 0 |  | tt iload=50u | 0 | 0 | met on the schematic |
+| VOUT after a wake against VOUT after the search, same load | at least -0.5, at most 0.5 | -0.006 | mV | ss_cold iload=2m | -0.006 | 0 | met on the schematic |
+| Output noise, 10 Hz to 100 kHz, 1 mA, from .noise of the closed loop (reported) | no limit | 64.11 | uV | tt iload=1m | 64.11 | 67.599 | measured on the schematic (stretch) |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

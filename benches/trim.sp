@@ -123,7 +123,7 @@ if supply > 1.9
 end
 
 * PATH CHECKS
-* The trim lines must carry code 16 in the first phase and the controller's
+* The trim lines must carry code 16 in the mid-scale phase and the controller's
 * code after the first calibration. A deck error voids the run otherwise.
 if code_pre <> 16
   echo Error: trim lines at code $&code_pre during the mid-scale phase

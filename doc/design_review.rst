@@ -77,8 +77,8 @@ another run.
      - With the kept code's valid bit (finding 15), keep high no longer
        skips the first search, so the trim bench places kit multiplexers
        (sky130_fd_sc_hd__mux2_1) between the controller and the trim
-       buffers and holds code 16 for its first enable. The product has no
-       test mode.
+       buffers and holds code 16 for its last enable, a wake with keep high
+       after the two searches. The product has no test mode.
      - trim bench, both figures from one run and one sample; the bench
        stops with an error when the trim lines miss code 16 or the
        controller's code

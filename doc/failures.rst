@@ -360,8 +360,8 @@ Each was seen in `flow/run.sh` (`make flow`) while the flow was set up.
 Trim bench samples moved by the test multiplexers
 -------------------------------------------------
 
-The trim bench now holds the trim lines at mid-scale through kit
-multiplexers for its first phase. With those cells placed ahead of the
+The trim bench holds the trim lines at mid-scale through kit multiplexers
+for one of its enables. With those cells placed ahead of the
 regulator in the deck, three samples at tt gave errors before trim of -3.39
 to +3.78 mV, where the last sign-off run had -0.59 to +3.17 mV for the same
 samples (`signoff sim signoff/lipreg.toml trim --corner tt --samples 3`).

@@ -47,7 +47,7 @@ The model follows the loop's equations, and every parameter comes from a block r
 
 ## Results
 
-The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels the rows of the first table "on the schematic" because those blocks are not drawn. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. Both runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own. The core's run has zero DRC errors and an LVS match, and the core is 43,920 um2. Stretch rows gate nothing: quiescent current misses 15 uA (25.9 to 28.5 uA) and phase margin misses 60 degrees at ff_hot and 50 uA (56.1 degrees). The phase margin with mismatch at ff_hot and 50 uA comes within 0.8 degrees of its 45-degree limit in one sample. On 8 cores the regulator's run took 16 minutes (116 CPU minutes), and a whole CI run about 20 minutes.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels the rows of the first table "on the schematic" because those blocks are not drawn. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. Both runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own. The core's run has zero DRC errors and an LVS match, and the core is 43,920 um2. Stretch rows gate nothing: quiescent current misses 15 uA (25.9 to 28.5 uA) and phase margin misses 60 degrees at ff_hot and 50 uA (56.1 degrees). The phase margin with mismatch at ff_hot and 50 uA comes within 0.8 degrees of its 45-degree limit in one sample. On 8 cores the regulator's run took 16 minutes (116 CPU minutes), and `.ci/run` on a clean clone 16 minutes in all.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

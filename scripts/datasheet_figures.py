@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from loopgain import return_ratio
 from waveform import DataError, Waveform
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -128,6 +129,17 @@ def figure(width=5.0, height=3.0, rows=1):
     return plt.subplots(rows, 1, figsize=(width, height), dpi=110, sharex=True)
 
 
+def dress(axis, xlabel, ylabel, title=None, legend=True):
+    if xlabel:
+        axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    if title:
+        axis.set_title(title)
+    if legend:
+        axis.legend()
+    axis.grid(alpha=0.3)
+
+
 def save(fig, path):
     fig.tight_layout()
     fig.savefig(path, metadata={"Software": None})
@@ -141,10 +153,7 @@ def plot_startup(run, out):
     axis.plot(time, wave.real("v(vout)"), label="VOUT")
     axis.plot(time, wave.real("v(en)"), label="en", linewidth=0.8)
     axis.plot(time, wave.real("v(done)"), label="done", linewidth=0.8)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.legend(loc="lower right")
-    axis.grid(alpha=0.3)
+    dress(axis, "time (us)", "V")
     save(fig, out / "startup.png")
 
 
@@ -154,10 +163,7 @@ def plot_step(run, out):
         wave = Waveform(run / "step" / corner / "step.txt", "time")
         inside = (wave.scale > 30e-6) & (wave.scale < 125e-6)
         corners_axis.plot(wave.scale[inside] * 1e6, 1e3 * (wave.real("v(vout)")[inside] - 1.2), label=corner)
-    corners_axis.set_ylabel("VOUT - 1.2 V (mV)")
-    corners_axis.set_title("50 uA to 1 mA and back, 5 us edges")
-    corners_axis.legend()
-    corners_axis.grid(alpha=0.3)
+    dress(corners_axis, None, "VOUT - 1.2 V (mV)", "50 uA to 1 mA and back, 5 us edges")
 
     # The model's record starts its ramp at zero, the transistors' at 40 us.
     folder = run / "model" / "tt"
@@ -169,36 +175,27 @@ def plot_step(run, out):
         before = np.interp(40e-6, time, vout)
         inside = time > 30e-6
         model_axis.plot(time[inside] * 1e6, 1e3 * (vout[inside] - before), label=label)
-    model_axis.set_xlabel("time (us)")
-    model_axis.set_ylabel("VOUT change (mV)")
-    model_axis.set_title("tt, model against transistors")
-    model_axis.legend()
-    model_axis.grid(alpha=0.3)
+    dress(model_axis, "time (us)", "VOUT change (mV)", "tt, model against transistors")
     save(fig, out / "load_step.png")
 
 
-def return_ratio(path):
+def loop_curves(path):
     wave = Waveform(path, "frequency")
-    tv, ti = wave.complex("tv"), wave.complex("ti")
-    loop = (tv * ti - 1) / (tv + ti + 2)
+    loop = return_ratio(wave.complex("tv"), wave.complex("ti"))
     return wave.scale, 20 * np.log10(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop)))
 
 
 def plot_loop(run, out):
     fig, (gain_axis, phase_axis) = figure(5.0, 4.0, rows=2)
     for load in ("50u", "2m"):
-        frequency, gain, phase = return_ratio(run / "loop" / f"tt_iload_{load}" / "loop.txt")
+        frequency, gain, phase = loop_curves(run / "loop" / f"tt_iload_{load}" / "loop.txt")
         label = "50 uA" if load == "50u" else "2 mA"
         gain_axis.semilogx(frequency, gain, label=label)
         phase_axis.semilogx(frequency, phase, label=label)
-    gain_axis.set_ylabel("loop gain (dB)")
     gain_axis.axhline(0, color="grey", linewidth=0.5)
-    phase_axis.set_ylabel("phase (deg)")
     phase_axis.axhline(-180, color="grey", linewidth=0.5)
-    phase_axis.set_xlabel("frequency (Hz)")
-    gain_axis.legend()
-    gain_axis.grid(alpha=0.3)
-    phase_axis.grid(alpha=0.3)
+    dress(gain_axis, None, "loop gain (dB)")
+    dress(phase_axis, "frequency (Hz)", "phase (deg)", legend=False)
     save(fig, out / "loop_gain.png")
 
 
@@ -207,11 +204,7 @@ def plot_psrr(run, out):
     for corner in CORNERS:
         wave = Waveform(run / "psrr" / f"{corner}_iload_1m" / "psrr.txt", "frequency")
         axis.semilogx(wave.scale, wave.real("rejection"), label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("1 mA load")
-    axis.legend()
-    axis.grid(alpha=0.3)
+    dress(axis, "frequency (Hz)", "supply rejection (dB)", "1 mA load")
     save(fig, out / "psrr.png")
 
 

@@ -19,6 +19,14 @@ def at(values, k, fraction):
     return values[k] + fraction * (values[k + 1] - values[k])
 
 
+def return_ratio(tv, ti):
+    """Loop gain from the voltage and current injection ratios of a double-injection run."""
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise DataError("Tv + Ti + 2 is zero, the return ratio is undefined")
+    return (tv * ti - 1) / denominator
+
+
 def main():
     parser = argparse.ArgumentParser(description="Loop margins from a double-injection AC run")
     parser.add_argument("data", nargs="?", help="wrdata file (default loop.txt in SIGNOFF_DIR)")
@@ -31,11 +39,7 @@ def main():
     tv = wave.complex(args.tv)
     ti = wave.complex(args.ti)
 
-    # RETURN RATIO
-    denominator = tv + ti + 2
-    if np.any(denominator == 0):
-        raise DataError("Tv + Ti + 2 is zero, the return ratio is undefined")
-    loop = (tv * ti - 1) / denominator
+    loop = return_ratio(tv, ti)
     logf = np.log10(wave.scale)
     gain_db = 20 * np.log10(np.abs(loop))
 

@@ -424,3 +424,29 @@ degrees or more elsewhere (`signoff sim signoff/lipreg.toml loop --samples 0`
 on a patched copy). Only the project row phase_margin_mismatch missed, at
 40.6 degrees in sample 8. The planted Rm fault is therefore Rm at L=140, ten
 times too large, which gives 38.0 degrees and 9.4 dB there.
+
+Valid bit kept through an abort in the settle cycles
+----------------------------------------------------
+
+The first kept-code register cleared its valid bit as the search itself
+started, after the nine settle cycles. The controller's bench against the
+model (benches/lipreg_ctrl_tb.sv, Icarus, tt parameters of the model bench)
+dropped en during the settle cycles of an enable with keep low and then
+enabled with keep high: the controller closed the loop at the old code with
+no search, where an abort must leave no code for keep. The bit now falls at
+the enable itself whenever keep and a valid code do not both hold, and the
+same bench passed every check. The bench's cycle count also read one cycle
+late, because it tested done before the edge's update, and now waits 1 ns
+after each edge.
+
+Controller leakage above its first estimate
+-------------------------------------------
+
+The power-down budget first gave the controller 0.56 uA at the hot corner,
+taken as 31 flip-flops at about 18 nA each from the kit's ff, 100 C, 1.95 V
+Liberty. OpenSTA's report_power on the routed netlist with that Liberty gave
+1.12 uA (flow bench of the sign-off run), with the logic gates leaking as
+much as the flip-flops. The budget is now 2 uA for the regulator in
+power-down at the hot corner, 0.4 uA for the analog blocks and buffers and
+1.6 uA for the logic, and the flow bench prints the logic's leakage as the
+row power_down_logic_hot.

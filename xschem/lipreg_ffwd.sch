@@ -38,7 +38,9 @@ The start-up swing of FO had clipped GF high and left
 the sink at up to 5 uA for tens of us.} 2600 -100 0 0 0.25 0.25 {}
 T {HK keeps H low while the bias is off,
 where BF no longer drains it. A floating H
-drifted to mid-rail in power-down.} 3560 -100 0 0 0.25 0.25 {}
+drifted to mid-rail in power-down.
+L=8 keeps it weaker than XHC, which
+charges H while CAL is high.} 3560 -100 0 0 0.25 0.25 {}
 N 260 -800 3540 -800 {}
 N 260 -160 3540 -160 {}
 N 3540 -160 3660 -160 {}

@@ -29,7 +29,7 @@ The specification's load range starts at 50 uA. The loop stays stable with only 
 
 ## Power-down and wake
 
-The controller keeps the trim code of the last completed search in its own register, with a valid bit. The register is cleared only by rst_n, and a search that is cut short leaves no code behind, because the valid bit falls as a search starts and rises only as it ends.
+The controller keeps the trim code of the last completed search in its own register, with a valid bit. The register is cleared only by rst_n, and a search that is cut short leaves no code behind, because the valid bit falls at every enable that will search and rises only as the search ends.
 
 | Input | Function |
 |---|---|
@@ -37,7 +37,7 @@ The controller keeps the trim code of the last completed search in its own regis
 | en | high starts the sequence; low powers the regulator down at once, with no clock needed |
 | keep | sampled at enable: high with a valid code closes the loop at the kept code after the settle cycles, otherwise the enable searches |
 
-In power-down BIAS_EN is low, which turns the bias off and pulls the pass gate to VIN, and the trim lines hold the kept code. The clock may stop, and the code is kept while rst_n stays high. The system's 1 uA bias input still flows into its diode until the system turns it off. A wake (en with keep high and a valid code) takes 12 clock cycles to done, and VOUT is within 1 % 14.9 to 16.3 us after en at the three corners, at 50 uA and 2 mA. A wake does not search again, so the kept code carries its temperature error, because the trim step rises about 13 % from 0 to 85 C. The rows trim_drift_warmed and trim_drift_cooled hold the error at the other end of the range for the mismatch samples, whose codes lie near mid-scale, and trim_step_drift holds the drift of a part at the trim's specified reach of 15 mV at the input (about 11 codes from mid-scale) to the 4.2 mV that the error budget leaves. A code at the end of the range (16 steps) would move 5.6 to 5.7 mV, so where the die may have changed temperature by much and the offset may lie beyond the specified reach, an enable with keep low searches again.
+In power-down BIAS_EN is low, which turns the bias off and pulls the pass gate to VIN, and the trim lines hold the kept code. The clock may stop, and the code is kept while rst_n stays high. The system's 1 uA bias input still flows into its diode until the system turns it off. A wake (en with keep high and a valid code) takes 12 clock cycles to done, and VOUT is within 1 % 14.9 to 16.3 us after en at the three corners, at 50 uA and 2 mA (wake bench of the sign-off run below). A wake does not search again, so the kept code carries its temperature error, because the trim step rises about 13 % from 0 to 85 C. The rows trim_drift_warmed and trim_drift_cooled hold the error at the other end of the range for the mismatch samples, whose codes lie near mid-scale, and trim_step_drift holds the drift of a part at the trim's specified reach of 15 mV at the input (about 11 codes from mid-scale) to the 4.2 mV that the error budget leaves. A code at the end of the range (16 steps) would move 5.6 to 5.7 mV (end_code_drift_mv, printed by the trim_drift bench of the same run), so where the die may have changed temperature by much and the offset may lie beyond the specified reach, an enable with keep low searches again.
 
 ## Controller, model and flow
 

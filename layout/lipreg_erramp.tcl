@@ -53,10 +53,11 @@ set devices {
     trimdac XBH   nfet  0.5  0.5   1  1  {VIN CALN UH VSS}
     trimdac XU    nfet  1    8     1  1  {- NTRIM VSS VSS}
 
-    stage2  XIB   pfet  2    4    15  1  {VIN PB C VIN}
+    stage2  XIB   pfet  2    4    12  1  {VIN PB C VIN}
     stage2  XM5   nlvt  3    2     1  1  {C N1 VSS VSS}
     stage2  XM9   nfet  0.5  0.5   1  1  {C C VSS VSS}
-    stage2  XM10  nfet  0.5  0.5  10  1  {VSS C N2 VSS}
+    stage2  XM10  nfet  0.5  0.5  20  1  {VSS C N2 VSS}
+    stage2  XRC   rsnake 0.35 20  16  1  {C VSS VSS}
     stage2  XPU   pfet  4    2     6  2  {P PR VIN VIN}
     stage2  XPS   pfet  2    0.15  1  3  {N2 CALN P VIN}
     stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
@@ -119,6 +120,7 @@ set generator {
     nfet sky130_fd_pr__nfet_01v8  nlvt sky130_fd_pr__nfet_01v8_lvt
     pfet sky130_fd_pr__pfet_01v8  plvt sky130_fd_pr__pfet_01v8_lvt
     mim  sky130_fd_pr__cap_mim_m3_1  rpo sky130_fd_pr__res_high_po_1p41
+    rsnake sky130_fd_pr__res_high_po_0p35
 }
 
 # PITCHES (um)
@@ -255,6 +257,7 @@ proc make_cell {kind w l nf guard} {
     switch $kind {
         mim { return [magic::gencell_makecell sky130::$gen w $w l $l] }
         rpo { return [magic::gencell_makecell sky130::$gen l $l full_metal 0] }
+        rsnake { return [magic::gencell_makecell sky130::$gen l $l nx $nf snake 1 full_metal 0] }
         default {
             return [magic::gencell_makecell sky130::$gen w $w l $l nf $nf \
                         topc 0 botc 1 full_metal 0 guard $guard]
@@ -361,6 +364,29 @@ proc rpo {l nets x0 y0 inst} {
     grow_top [expr {$cy + 0.21}]
 }
 
+# Serpentine of nx stripes of length l, both ends at the bottom corners,
+# ring tied on its left side, since the generator leaves its corners open
+# in local interconnect
+proc rsnake {l nx nets x0 y0 inst} {
+    lassign $nets a b body
+    set cell [make_cell rsnake 0.35 $l $nx 1]
+    getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
+    identify $inst
+    set half_w [expr {$nx * 0.83 / 2.0 + 0.535}]
+    set yend [expr {$y0 - $l / 2.0 + 1.08}]
+    foreach net [list $a $b] x [list [expr {$x0 - $half_w + 0.95}] [expr {$x0 + $half_w - 0.95}]] {
+        mcon $x $yend
+        via1 $x $yend
+        strap $net $x $yend
+    }
+    set cx [expr {$x0 - $half_w + 0.21}]
+    set cy [expr {$y0 + $l / 2.0 - 0.5}]
+    mcon $cx $cy
+    via1 $cx $cy
+    strap $body $cx $cy
+    grow_top [expr {$y0 + $l / 2.0 + 0.775}]
+}
+
 # Place every instance of one table row at the cursor, left to right.
 proc place {leaf name {first 0} {last end}} {
     global cursor gap band_y
@@ -376,6 +402,11 @@ proc place {leaf name {first 0} {last end}} {
                 set x0 [expr {$cursor + $w / 2.0 + 0.93}]
                 mim $w $l $nets $x0 [expr {$band_y + $l / 2.0 + 1.1}] $inst
                 set cursor [expr {$cursor + $w + 1.86 + $gap}]
+            }
+            rsnake {
+                set x0 [expr {$cursor + $nf * 0.415 + 0.535}]
+                rsnake $l $nf $nets $x0 [expr {$band_y + $l / 2.0 + 0.775}] $inst
+                set cursor [expr {$cursor + $nf * 0.83 + 1.07 + $gap}]
             }
             rpo {
                 set x0 [expr {$cursor + 1.48}]
@@ -518,6 +549,12 @@ place stage2 XPU 0 0
 place stage2 XPR
 place stage2 XPU 1 1
 end_band 0.6 {stage2.PC stage2.NG stage2.CALN stage2.P PB VSS stage2.PR VIN}
+
+# RC in a band of its own right below the gain stage, next to the spine,
+# which keeps C's column short
+band
+place stage2 XRC
+end_band 0.6 {stage2.C}
 
 # C takes the odd stripes of XIB, the last one next to XM9, and N2 the
 # inner stripes of XM10; C has the lowest track with empty ones beside it.

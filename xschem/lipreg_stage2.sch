@@ -6,20 +6,23 @@ S {}
 E {}
 T {LIPREG_STAGE2} 20 -1100 0 0 0.6 0.6 {}
 T {GAIN STAGE} 260 -880 0 0 0.4 0.4 {}
-T {Ib 15 uA into C
-15 fingers of the W=2 L=4 unit
+T {Ib 12 uA into C
+12 fingers of the W=2 L=4 unit
 shared drains keep C small} 700 -740 0 0 0.25 0.25 {}
 T {M5 on N1 takes part of Ib
-M9 and M10 sink the rest x10 from N2
+M9 and M10 sink the rest x20 from N2
 M5 lvt sets N1 about 0.15 V lower
 for drain headroom in the pair
-M5 W=3 holds N1 there at 15 uA} 300 -120 0 0 0.25 0.25 {}
+M5 W=3 holds N1 there at 12 uA} 300 -120 0 0 0.25 0.25 {}
 T {gate sink falls as N1 rises
 so the stage is non-inverting
-150 uA at most, for 2 mA at ss, 0 C
-M9, M10 W=0.5 and x10 rather than x14
-lift the C pole, which sits near
-the inner loop crossover at 50 uA} 860 -120 0 0 0.25 0.25 {}
+about 180 uA at most, so the output
+limits near 4 mA at ss, 0 C
+RC sets C's resistance at light load,
+where M9 carries 0.1 uA in weak inversion,
+so the inner loop's gain follows RC and the
+load, not M9's threshold or the replica's
+RC takes 3 uA at full sink, from Ib} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
 T {PU 12 x 4 uA = 48 uA on N2 while CAL is high
 between the gate sinks at 1 mA (44 uA at ff_hot,
@@ -101,8 +104,8 @@ C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=IB
 L=4
-W=30
-nf=15
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,7 +149,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M10
 L=0.5
 W=0.5
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -301,3 +304,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2000 -700 0 0 {name=l21 sig_type=std_logic lab=PR}
 C {devices/lab_pin.sym} 2100 -500 0 1 {name=l22 sig_type=std_logic lab=PR}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -300 0 0 {name=RC
+L=317.79
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 -330 0 1 {name=l22 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 700 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {RC: 16-stripe snake of 20 um,
+L as Magic extracts it} 720 -360 0 0 0.25 0.25 {}

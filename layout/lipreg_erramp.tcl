@@ -57,7 +57,7 @@ set devices {
     stage2  XM5   nlvt  3    2     1  1  {C N1 VSS VSS}
     stage2  XM9   nfet  0.5  0.5   1  1  {C C VSS VSS}
     stage2  XM10  nfet  0.5  0.5  20  1  {VSS C N2 VSS}
-    stage2  XRC   rsnake 0.35 20  16  1  {C VSS VSS}
+    stage2  XRC   rsnake 0.35 20  12  1  {C VSS VSS}
     stage2  XPU   pfet  4    2     6  2  {P PR VIN VIN}
     stage2  XPS   pfet  2    0.15  1  3  {N2 CALN P VIN}
     stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}

@@ -305,7 +305,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2000 -700 0 0 {name=l21 sig_type=std_logic lab=PR}
 C {devices/lab_pin.sym} 2100 -500 0 1 {name=l22 sig_type=std_logic lab=PR}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -300 0 0 {name=RC
-L=317.79
+L=237.27
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

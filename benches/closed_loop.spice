@@ -14,3 +14,10 @@ xpass vin 0 vout n2p low high lipreg_pass
 xdiv vout fbdiv 0 lipreg_divider
 xlatch vin 0 n2 low low cmp lipreg_latch
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
+
+* WIRE LOADS
+* The top's loads on the nets beside the core. The break at n2 is a 0 V
+* source, and double injection counts a load on either side of it, so n2's
+* load sits on the core's side.
+cw_fbdiv fbdiv 0 10f
+cw_n2 n2 0 10f

@@ -103,8 +103,8 @@ def parameters(bench, light, heavy):
     miller_res, miller_cap = measure.series_rc(comp.scale, comp.complex("branch"))
 
     # FIRST STAGE
-    netlist = Path(bench.netlist).read_text()
-    stage1_cap = measure.node_capacitance(netlist, "lipreg_erramp", "n1")
+    n1_node = bench.data("model_core_n1.txt", "frequency")
+    stage1_cap = measure.driven_capacitance(n1_node.scale, n1_node.complex("n1"))
     fb = bench.data("model_core_fb.txt", "frequency")
     stage1_gm, _ = measure.first_stage(fb.scale, fb.complex("n1"), fb.complex("branch_node"),
                                        miller_cap, stage1_cap)
@@ -202,6 +202,10 @@ def main():
     figures = {"undershoot_error_pct": 100 * abs(model - transistors) / transistors,
                "undershoot_transistors_mv": 1000 * transistors, "undershoot_model_mv": 1000 * model}
     figures.update({name: value for name, value in values if not re.search(r"_\d{3}$", name)})
+
+    # n1's wiring alone, printed beside stage1_cap
+    netlist = Path(bench.netlist).read_text()
+    figures["stage1_wiring_cap"] = measure.wiring_capacitance(netlist, "lipreg_erramp", "n1")
     print_figures(figures)
 
 

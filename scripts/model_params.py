@@ -63,7 +63,7 @@ def first_stage(freq, n1_over_fb, branch_over_fb, miller_cap, node_cap, high=1e5
     return float(gm), float(conductance)
 
 
-def node_capacitance(netlist, subckt, node):
+def wiring_capacitance(netlist, subckt, node):
     """Sum of the extracted capacitors on one net of a subcircuit."""
     inside = False
     total = 0.0
@@ -83,11 +83,31 @@ def node_capacitance(netlist, subckt, node):
             try:
                 total += spice_number(fields[3])
             except ValueError:
-                raise DataError(f"node_capacitance: garbled capacitor {line.strip()!r}") from None
+                raise DataError(f"wiring_capacitance: garbled capacitor {line.strip()!r}") from None
             count += 1
     if count == 0:
-        raise DataError(f"node_capacitance: no capacitor on {node} in {subckt} (not an extracted netlist?)")
+        raise DataError(f"wiring_capacitance: no capacitor on {node} in {subckt} (not an extracted netlist?)")
     return total
+
+
+def driven_capacitance(freq, voltage, low=1e4, high=1e6, spread=0.02):
+    """A node's capacitance to AC ground from its voltage with 1 A AC driven into it.
+
+    Im(1/v)/w must stay within spread of its mean over the band. A branch left
+    capacitive at its far end, or a band beyond the node's poles, fails there.
+    """
+    _finite("driven_capacitance", freq, voltage)
+    inside = _band(freq, low, high, "driven_capacitance")
+    if np.any(voltage[inside] == 0):
+        raise DataError("driven_capacitance: the node does not move")
+    each = (1.0 / voltage[inside]).imag / (2 * math.pi * freq[inside])
+    capacitance = float(np.mean(each))
+    if capacitance <= 0:
+        raise DataError(f"driven_capacitance: {capacitance:g} F is not a capacitance")
+    if np.max(np.abs(each - capacitance)) > spread * capacitance:
+        raise DataError(f"driven_capacitance: Im(1/v)/w runs from {each.min():g} to {each.max():g} F "
+                        f"between {low:g} and {high:g} Hz, not one capacitance")
+    return capacitance
 
 
 def dc_gain(freq, response):

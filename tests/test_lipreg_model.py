@@ -50,7 +50,7 @@ def test_missing_parameter(images, tmp_path):
     assert refused(vvp(images["model_cal_tb"], f"+params={path}", "+offset=0", "+iload=1e-3"), "gate_cap is missing")
 
 
-@pytest.mark.parametrize("edit", [("stage1_gm 3.24069133e-05", "stage1_gm 3.24069133e-05x"),
+@pytest.mark.parametrize("edit", [("stage1_gm 3.33105695e-05", "stage1_gm 3.33105695e-05x"),
                                   ("miller_res 3862.5995", "miller_res"),
                                   ("pass_current_100 ", "pass_current_100 1e-3 ")])
 def test_garbled_parameter(images, tmp_path, edit):

@@ -76,13 +76,44 @@ def test_dc_gain_reads_the_lowest_frequency():
         measure.dc_gain(FREQ[40:], n1[40:])
 
 
-def test_node_capacitance_sums_one_net_of_one_subckt():
+def test_wiring_capacitance_sums_one_net_of_one_subckt():
     text = (CASES / "extracted_n1.spice").read_text()
-    assert measure.node_capacitance(text, "lipreg_erramp", "n1") == pytest.approx(17.5e-15)
+    assert measure.wiring_capacitance(text, "lipreg_erramp", "n1") == pytest.approx(17.5e-15)
     with pytest.raises(DataError, match="no capacitor"):
-        measure.node_capacitance(text, "lipreg_erramp", "n2")
+        measure.wiring_capacitance(text, "lipreg_erramp", "n2")
     with pytest.raises(DataError, match="garbled"):
-        measure.node_capacitance(text.replace("1.5e-14", "1.5e-1x4"), "lipreg_erramp", "n1")
+        measure.wiring_capacitance(text.replace("1.5e-14", "1.5e-1x4"), "lipreg_erramp", "n1")
+
+
+def driven_node(node_cap, conductance=0.47e-6, resistance=3.9e3, miller_cap=None):
+    """n1's voltage for 1 A in, with Rm to a held end, or to Cm when miller_cap is given."""
+    far = 0 if miller_cap is None else 1.0 / (1j * OMEGA * miller_cap)
+    return 1.0 / (conductance + 1j * OMEGA * node_cap + 1.0 / (resistance + far))
+
+
+@pytest.mark.parametrize("node_cap", [0.2e-12, 0.4e-12])
+def test_driven_capacitance_known_node(node_cap):
+    assert measure.driven_capacitance(FREQ, driven_node(node_cap)) == pytest.approx(node_cap, rel=1e-3)
+
+
+def test_driven_capacitance_refuses_a_reversed_drive():
+    with pytest.raises(DataError, match="not a capacitance"):
+        measure.driven_capacitance(FREQ, -driven_node(0.4e-12))
+
+
+def test_driven_capacitance_refuses_cm_left_in():
+    # Without the far end of Rm held, Cm reads as about 10 pF that falls with frequency.
+    with pytest.raises(DataError, match="not one capacitance"):
+        measure.driven_capacitance(FREQ, driven_node(0.4e-12, miller_cap=10e-12))
+
+
+def test_driven_capacitance_refuses_nan_and_a_short_sweep():
+    voltage = driven_node(0.4e-12)
+    voltage[90] = np.nan
+    with pytest.raises(DataError, match="NaN"):
+        measure.driven_capacitance(FREQ, voltage)
+    with pytest.raises(DataError, match="fewer than three"):
+        measure.driven_capacitance(FREQ[:60], driven_node(0.4e-12)[:60])
 
 
 def test_shunt_capacitance():

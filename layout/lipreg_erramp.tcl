@@ -55,9 +55,11 @@ set devices {
 
     stage2  XIB   pfet  2    4    12  1  {VIN PB C VIN}
     stage2  XM5   nlvt  3    2     1  1  {C N1 VSS VSS}
-    stage2  XM9   nfet  0.5  0.5   1  1  {C C VSS VSS}
-    stage2  XM10  nfet  0.5  0.5  20  1  {VSS C N2 VSS}
+    stage2  XM9   nfet  0.5  0.5   1  1  {C C S9 VSS}
+    stage2  XM10  nfet  0.5  0.5  24  1  {S10 C N2 VSS}
     stage2  XRC   rsnake 0.35 20  12  1  {C VSS VSS}
+    stage2  XRS9  rpar  0.35 20    1  1  {S9 VSS VSS}
+    stage2  XRS10 rpar  0.35 20   24  1  {S10 VSS VSS}
     stage2  XPU   pfet  4    2     6  2  {P PR VIN VIN}
     stage2  XPS   pfet  2    0.15  1  3  {N2 CALN P VIN}
     stage2  XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
@@ -120,7 +122,7 @@ set generator {
     nfet sky130_fd_pr__nfet_01v8  nlvt sky130_fd_pr__nfet_01v8_lvt
     pfet sky130_fd_pr__pfet_01v8  plvt sky130_fd_pr__pfet_01v8_lvt
     mim  sky130_fd_pr__cap_mim_m3_1  rpo sky130_fd_pr__res_high_po_1p41
-    rsnake sky130_fd_pr__res_high_po_0p35
+    rsnake sky130_fd_pr__res_high_po_0p35  rpar sky130_fd_pr__res_high_po_0p35
 }
 
 # PITCHES (um)
@@ -258,6 +260,7 @@ proc make_cell {kind w l nf guard} {
         mim { return [magic::gencell_makecell sky130::$gen w $w l $l] }
         rpo { return [magic::gencell_makecell sky130::$gen l $l full_metal 0] }
         rsnake { return [magic::gencell_makecell sky130::$gen l $l nx $nf snake 1 full_metal 0] }
+        rpar { return [magic::gencell_makecell sky130::$gen l $l nx $nf snake 0 full_metal 0] }
         default {
             return [magic::gencell_makecell sky130::$gen w $w l $l nf $nf \
                         topc 0 botc 1 full_metal 0 guard $guard]
@@ -387,6 +390,35 @@ proc rsnake {l nx nets x0 y0 inst} {
     grow_top [expr {$y0 + $l / 2.0 + 0.775}]
 }
 
+# Stripes in parallel: a bar of local interconnect joins the pads at each
+# end, where the generator has put metal 1. The upper end leaves from the last
+# stripe and the lower end from the first, each through a metal-1 jog, so that
+# the lower strap clears the upper via on its way up. The lower end is the
+# body's net, and its jog also takes the ring's tap.
+proc rpar {l nx nets x0 y0 inst} {
+    lassign $nets a b body
+    if {$b ne $body} { error "$inst: the lower end must be the body's net" }
+    set cell [make_cell rpar 0.35 $l $nx 1]
+    getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
+    identify $inst
+    set first [expr {$x0 - ($nx - 1) * 0.415}]
+    set last [expr {$x0 + ($nx - 1) * 0.415}]
+    foreach side {1 -1} net [list $a $b] x [list $last $first] jog {0.4 -0.4} {
+        set ybar [expr {$y0 + $side * ($l / 2.0 + 0.375)}]
+        rect li [expr {$first - 0.175}] [expr {$ybar - 0.175}] [expr {$last + 0.175}] [expr {$ybar + 0.175}]
+        set ypad [expr {$y0 + $side * ($l / 2.0 + 1.5)}]
+        set xv [expr {$x + $jog}]
+        rect m1 [expr {min($x, $xv) - 0.13}] [expr {$ypad - 0.145}] [expr {max($x, $xv) + 0.13}] [expr {$ypad + 0.145}]
+        via1 $xv $ypad
+        strap $net $xv $ypad
+    }
+    set cx [expr {$first - 0.74}]
+    set cy [expr {$y0 - $l / 2.0 - 1.5}]
+    mcon $cx $cy
+    rect m1 [expr {$cx - 0.115}] [expr {$cy - 0.145}] [expr {$first - 0.27}] [expr {$cy + 0.145}]
+    grow_top [expr {$y0 + $l / 2.0 + 2.855}]
+}
+
 # Place every instance of one table row at the cursor, left to right.
 proc place {leaf name {first 0} {last end}} {
     global cursor gap band_y
@@ -402,6 +434,11 @@ proc place {leaf name {first 0} {last end}} {
                 set x0 [expr {$cursor + $w / 2.0 + 0.93}]
                 mim $w $l $nets $x0 [expr {$band_y + $l / 2.0 + 1.1}] $inst
                 set cursor [expr {$cursor + $w + 1.86 + $gap}]
+            }
+            rpar {
+                set x0 [expr {$cursor + $nf * 0.415 + 0.535}]
+                rpar $l $nf $nets $x0 [expr {$band_y + $l / 2.0 + 2.855}] $inst
+                set cursor [expr {$cursor + $nf * 0.83 + 1.07 + $gap}]
             }
             rsnake {
                 set x0 [expr {$cursor + $nf * 0.415 + 0.535}]
@@ -551,9 +588,11 @@ place stage2 XPU 1 1
 end_band 0.6 {stage2.PC stage2.NG stage2.CALN stage2.P PB VSS stage2.PR VIN}
 
 # RC in a band of its own right below the gain stage, next to the spine,
-# which keeps C's column short
+# which keeps C's column short, with the mirror's source resistors beside it
 band
 place stage2 XRC
+place stage2 XRS9
+place stage2 XRS10
 end_band 0.6 {stage2.C}
 
 # C takes the odd stripes of XIB, the last one next to XM9, and N2 the

@@ -10,14 +10,14 @@ T {Ib 12 uA into C
 12 fingers of the W=2 L=4 unit
 shared drains keep C small} 700 -740 0 0 0.25 0.25 {}
 T {M5 on N1 takes part of Ib
-M9 and M10 sink the rest x20 from N2
+M9 and M10 sink the rest x24 from N2
 M5 lvt sets N1 about 0.15 V lower
 for drain headroom in the pair
 M5 W=3 holds N1 there at 12 uA} 300 -120 0 0 0.25 0.25 {}
 T {gate sink falls as N1 rises
 so the stage is non-inverting
-about 180 uA at most, so the output
-limits near 4 mA at ss, 0 C
+about 200 uA at most, so the output
+limits near 4.5 mA at ss, 0 C
 RC sets C's resistance at light load,
 where M9 carries 0.1 uA in weak inversion,
 so the inner loop's gain follows RC and the
@@ -43,10 +43,6 @@ N 600 -700 600 -730 {}
 N 600 -730 600 -800 {}
 N 420 -260 420 -230 {}
 N 420 -230 420 -160 {}
-N 800 -260 800 -230 {}
-N 800 -230 800 -160 {}
-N 1020 -260 1020 -230 {}
-N 1020 -230 1020 -160 {}
 N 600 -670 600 -480 {}
 N 420 -480 600 -480 {}
 N 600 -480 800 -480 {}
@@ -149,7 +145,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M10
 L=0.5
 W=0.5
 nf=1
-mult=20
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -314,3 +310,28 @@ C {devices/lab_pin.sym} 700 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {RC: 16-stripe snake of 20 um,
 L as Magic extracts it} 720 -360 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 800 -230 0 0 {name=l25 sig_type=std_logic lab=S9}
+C {devices/lab_pin.sym} 800 -260 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l27 sig_type=std_logic lab=S10}
+C {devices/lab_pin.sym} 1020 -260 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1250 -250 0 0 {name=RS9
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1250 -280 0 1 {name=l29 sig_type=std_logic lab=S9}
+C {devices/lab_pin.sym} 1250 -220 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1230 -250 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1370 -250 0 0 {name=RS10
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=24}
+C {devices/lab_pin.sym} 1370 -280 0 1 {name=l32 sig_type=std_logic lab=S10}
+C {devices/lab_pin.sym} 1370 -220 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1350 -250 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {RS9, RS10: one unit under M9 and 24 in parallel
+under M10, so the ratio holds. 18 kOhm drops
+under 2 mV at light load and about 0.15 V at the
+largest sink, where it cuts the mirror's spread
+from M9's threshold by half} 1180 -420 0 0 0.25 0.25 {}

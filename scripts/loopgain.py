@@ -74,6 +74,7 @@ def main():
         gain_margin = -gain_db[above[np.argmin(phase[above])]]
 
     print_figures({
+        f"{args.prefix}dc_gain_db": gain_db[0],
         f"{args.prefix}ugf_khz": 10 ** first_unity / 1e3,
         f"{args.prefix}pm_deg": min(margins),
         f"{args.prefix}gm_db": gain_margin,

@@ -50,14 +50,16 @@ def test_missing_parameter(images, tmp_path):
     assert refused(vvp(images["model_cal_tb"], f"+params={path}", "+offset=0", "+iload=1e-3"), "gate_cap is missing")
 
 
-@pytest.mark.parametrize("edit", [("stage1_gm 3.33105695e-05", "stage1_gm 3.33105695e-05x"),
-                                  ("miller_res 3862.5995", "miller_res"),
-                                  ("pass_current_100 ", "pass_current_100 1e-3 ")])
-def test_garbled_parameter(images, tmp_path, edit):
+@pytest.mark.parametrize("name, garble", [("stage1_gm", lambda line: line + "x"),
+                                           ("miller_res", lambda line: line.split()[0]),
+                                           ("pass_current_100", lambda line: line.replace(" ", " 1e-3 ", 1))])
+def test_garbled_parameter(images, tmp_path, name, garble):
     path = tmp_path / "model.params"
-    text = PARAMS.read_text()
-    assert edit[0] in text
-    path.write_text(text.replace(edit[0], edit[1]))
+    lines = PARAMS.read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[0] == name]
+    assert len(found) == 1
+    lines[found[0]] = garble(lines[found[0]])
+    path.write_text("\n".join(lines) + "\n")
     assert refused(vvp(images["model_cal_tb"], f"+params={path}", "+offset=0", "+iload=1e-3"), "is not 'name value'")
 
 
@@ -83,4 +85,4 @@ def test_step_levels(images, tmp_path):
     before = [float(vout) for time, vout in rows if float(time) < 0]
     after = [float(vout) for time, vout in rows if float(time) > 40e-6]
     assert 1.195 < before[-1] < 1.21 and 1.195 < after[-1] < 1.21
-    assert before[-1] - min(float(vout) for _, vout in rows) == pytest.approx(9.4e-3, rel=0.05)
+    assert before[-1] - min(float(vout) for _, vout in rows) == pytest.approx(6.45e-3, rel=0.05)

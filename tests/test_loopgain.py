@@ -85,9 +85,18 @@ def test_three_pole_gain_margin_at_phase_crossing(tmp_path):
     assert result["gm_db"] == pytest.approx(gain_margin, abs=0.5)
 
 
+@pytest.mark.parametrize("gain", [300.0, 3000.0])
+def test_dc_gain_at_the_bottom_of_the_sweep(tmp_path, gain):
+    # A single pole at 10 Hz leaves |T| 1 Hz in 0.04 dB under the DC gain.
+    loop = lambda f: gain / (1 + 1j * f / 10)
+    result = figures(run(write_loop(tmp_path / "loop.txt", loop(FREQUENCY))))
+    assert result["dc_gain_db"] == pytest.approx(db(gain), abs=0.1)
+
+
 def test_ngspice_double_injection():
     crossover, margin, gain_margin = three_pole_margins()
     result = figures(run(CASES / "loop_threepole.txt"))
+    assert result["dc_gain_db"] == pytest.approx(60, abs=0.1)
     assert result["ugf_khz"] == pytest.approx(crossover / 1e3, rel=0.01)
     assert result["pm_deg"] == pytest.approx(margin, abs=1)
     assert result["gm_db"] == pytest.approx(gain_margin, abs=0.5)
@@ -107,7 +116,7 @@ def test_injections_are_combined_not_taken_alone(tmp_path):
 def test_prefix_and_run_folder(tmp_path):
     write_loop(tmp_path / "loop.txt", three_pole(FREQUENCY))
     result = figures(run("--prefix", "noload_", env={"SIGNOFF_DIR": str(tmp_path)}))
-    assert set(result) == {"noload_ugf_khz", "noload_pm_deg", "noload_gm_db"}
+    assert set(result) == {"noload_dc_gain_db", "noload_ugf_khz", "noload_pm_deg", "noload_gm_db"}
 
 
 # SEVERAL UNITY CROSSINGS

@@ -322,16 +322,18 @@ mult=1}
 C {devices/lab_pin.sym} 1250 -280 0 1 {name=l29 sig_type=std_logic lab=S9}
 C {devices/lab_pin.sym} 1250 -220 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1230 -250 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1370 -250 0 0 {name=RS10
+C {sky130_fd_pr/res_high_po_0p35.sym} 1370 -250 0 0 {name=RS10[23:0]
 L=20
 model=res_high_po_0p35
 spiceprefix=X
-mult=24}
+mult=1}
 C {devices/lab_pin.sym} 1370 -280 0 1 {name=l32 sig_type=std_logic lab=S10}
 C {devices/lab_pin.sym} 1370 -220 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1350 -250 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {RS9, RS10: one unit under M9 and 24 in parallel
-under M10, so the ratio holds. 18 kOhm drops
+under M10, so the ratio holds. RS10 is an array
+of 24 instances, because m= on the kit's resistor
+does not put copies in parallel. 18 kOhm drops
 under 2 mV at light load and about 0.15 V at the
 largest sink, where it cuts the mirror's spread
 from M9's threshold by half} 1180 -420 0 0 0.25 0.25 {}

@@ -450,3 +450,90 @@ much as the flip-flops. The budget is now 2 uA for the regulator in
 power-down at the hot corner, 0.4 uA for the analog blocks and buffers and
 1.6 uA for the logic, and the flow bench prints the logic's leakage as the
 row power_down_logic_hot.
+
+Light-load margin riding on M9's threshold
+------------------------------------------
+
+The signed-off second stage mirrored the rest of a 15 uA bias 1:10 from M9,
+a single W=0.5 um, L=0.5 um device that carries 0.2 uA at 50 uA of load. On
+30 mismatch samples at ff_hot and 50 uA the phase margin spread from 36.5 to
+71.9 degrees, sigma 7.5 (`signoff sim signoff/lipreg.toml loop --corner
+ff_hot --at iload=50u --samples 30 --seed 7`, extracted core). A fit of the
+margin against each device's threshold over 30 schematic samples gave
+-0.37 degrees per mV on M9 (sigma 10.6 mV), 4 degrees of the spread, with the
+two replica units next at about 1.5 degrees each. In weak inversion the
+inner loop's gain is gm5 times the mirror ratio times the replica ratio, and
+both ratios take the threshold difference of a few small devices.
+
+We put a resistor RC from node C to VSS, so that C's resistance at light
+load is set by RC and not by M9's 1/gm. The mirror went to 1:20 and the bias
+to 12 uA, so that RC's current leaves the largest sink where it was. With
+RC at 290 kOhm the same draw spread 58.4 to 68.0 degrees (sigma 2.3) at
+ff_hot, but ss_cold spread 56.2 to 73.3 degrees (sigma 4.1), because the
+extracted M9 showed 14.7 mV of threshold sigma there and carried more
+conductance than RC. RC of 218 kOhm and the source resistors below brought
+ss_cold to sigma 2.3 and mean less three sigma 61.6 degrees (`signoff sim
+signoff/lipreg.toml loop --corner ss_cold --at iload=50u --samples 30`).
+
+Output current limit spread by the mirror
+-----------------------------------------
+
+With the output shorted, the largest gate sink is the mirror ratio times
+M9's largest current, and M9's threshold sigma moved the limit by 11 %
+(one sigma) at ss_cold: 3.22 to 4.58 mA over 10 samples, so that mean less
+three sigma fell under 3 mA (`signoff sim signoff/lipreg.toml short --corner
+ss_cold`). Each mirror device now has a source resistor of the same
+res_high_po unit, one under M9 and 24 in parallel under M10. They drop under
+2 mV at light load and about 0.15 V at the largest sink, where they halve
+the ratio's spread. The ratio went to 1:24 to lift the limit. Over 30 samples
+the limit reads 3.70 to 4.19 mA at ss_cold and at most 5.46 mA at ff_hot.
+
+Source resistors in parallel written with m=
+--------------------------------------------
+
+The 24 source resistors under M10 were first one instance with m=24 on the
+sheet. The kit's res_high_po subcircuit takes mult only into its mismatch
+term, and ngspice put no copies in parallel, so the schematic leaf had one
+18 kOhm resistor under M10. The extracted core was right, since Magic draws
+24 devices, but the model bench simulates the leaf: its largest sink fell to
+14 uA and the model's output collapsed (undershoot 1200 mV against 5.9 mV on
+the transistors, `signoff sim signoff/lipreg.toml model --corner tt`). The
+sheet now has an array of 24 instances, which also gives each its own
+mismatch draw.
+
+Resistor layout from the kit's generator
+----------------------------------------
+
+The first RC snake took its ring tap at the upper left corner, where the
+generator leaves the ring's local interconnect open, and Magic and KLayout
+flagged a local interconnect area below 0.0561 um2. The tap now sits on the
+ring's left side. The first parallel bank put contacts on pads that the
+generator had already contacted, and its lower end and ring tap, both VSS,
+rose on two straps 0.34 um apart whose vias clashed. The bank now reaches
+the generator's metal 1 through a jog, and the ring tap joins the lower end
+in metal 1 (`signoff run signoff/lipreg_erramp.toml`, DRC 0, LVS match).
+
+Quiescent current stretch
+-------------------------
+
+The specification's stretch of 15 uA at tt was tried three times with the
+second stage, the largest term. The stage must sink about 105 uA from the
+gate at 2 mA and ss_cold, and more for the current limit, so the mirror ratio
+times M9's largest current is fixed, and each added mirror unit loads node
+C.
+
+- Bias 12 uA, mirror 1:24, RC to VSS (the design kept): 24.0 uA at tt,
+  nominal (`signoff sim signoff/lipreg.toml iq --corner tt --samples 0`).
+- Bias 8 uA, mirror 1:30, RC to a diode level near C's light-load voltage,
+  so RC draws nothing at light load: 21.1 uA, but the schematic margin at
+  ff_hot and 50 uA fell to 56.8 to 65.4 degrees over 30 samples (draft leaf
+  in `signoff sim --schematic`, outside the repository).
+- Bias 7 uA, mirror 1:40 of W=0.42 um, L=0.35 um units, which keeps C's
+  gate area: 19.1 uA, with 61.5 degrees at worst over 30 schematic samples
+  at ss_cold against 67.0 for the design kept, and a sigma of 4.0 against 2.8
+  (same kind of run).
+
+Beside the second stage, the first stage's 4 uA tail, the feedforward
+amplifier's 3 uA, the bias and trim references' 2 uA and the divider's
+0.9 uA leave about 10 uA, so 15 uA needs a second stage of under 5 uA. We
+kept the margin at yield level and left the stretch missed.

@@ -93,6 +93,9 @@ set devices {
     ffwd    XH2P  pfet  0.84 0.15  1  1  {HOLD HN VIN VIN}
     ffwd    XH2N  nfet  0.42 0.15  1  1  {HOLD HN VSS VSS}
     ffwd    XHK   nfet  0.42 8     1  1  {H HN VSS VSS}
+    ffwd    XEIP  pfet  0.84 0.15  1  1  {EN_N BIAS_EN VIN VIN}
+    ffwd    XEIN  nfet  0.42 0.15  1  1  {EN_N BIAS_EN VSS VSS}
+    ffwd    XHD   nfet  0.42 1     1  1  {H EN_N VSS VSS}
 
     comp    XCIP  pfet  0.84 0.15  1  1  {CALN CAL VIN VIN}
     comp    XCIN  nfet  0.42 0.15  1  1  {CALN CAL VSS VSS}
@@ -110,7 +113,7 @@ set portmap {
     stage1  {VIN VIN VSS VSS VREF VREF FB FB N1 N1 ND ND PB PB}
     trimdac {VIN VIN VSS VSS ND ND N1 N1 NTRIM NTRIM T0 T0 T1 T1 T2 T2 T3 T3 T4 T4 CAL CAL}
     stage2  {VIN VIN VSS VSS N1 N1 N2 N2 PB PB CAL CAL}
-    ffwd    {VIN VIN VSS VSS VREF VREF FB FB VOUT VOUT PB PB CAL CAL}
+    ffwd    {VIN VIN VSS VSS VREF VREF FB FB VOUT VOUT PB PB CAL CAL BIAS_EN BIAS_EN}
     comp    {VIN VIN VSS VSS VOUT VOUT N1 N1 CAL CAL VREF VREF}
 }
 set ports {VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2}
@@ -501,8 +504,14 @@ place comp XCM 4 7
 end_band 0.6 {ffwd.X ffwd.FD - comp.RC VOUT}
 
 # FFWD
+# The reset timer has a band of its own above the amplifier, which keeps the
+# core no wider than the Miller band.
 band
-foreach name {XM1 XM2 XT XM3 XM4 XRX XXS XMF XBR2 XBR3 XRS XBR XBA XBD XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N XHK} { place ffwd $name }
+foreach name {XM1 XM2 XT XM3 XM4 XRX XXS XMF XBR2 XBR3 XRS XBR XBA XBD} { place ffwd $name }
+end_band
+
+band
+foreach name {XCIP XCIN XHC XHS XH1P XH1N XH2P XH2N XHK XEIP XEIN XHD} { place ffwd $name }
 end_band
 
 # STAGE 2

@@ -36,14 +36,30 @@ T {CH is charged while CAL is high and drained by 0.1 uA after,
 so GF stays reset for about 9 us while VOUT comes up.
 The start-up swing of FO had clipped GF high and left
 the sink at up to 5 uA for tens of us.} 2600 -100 0 0 0.25 0.25 {}
-T {HK keeps H low while the bias is off,
-where BF no longer drains it. A floating H
-drifted to mid-rail in power-down.
+T {HK snaps H low as the timer ends.
 L=8 keeps it weaker than XHC, which
 charges H while CAL is high.} 3560 -100 0 0 0.25 0.25 {}
+T {HD pulls H low while BIAS_EN is low, where
+BF no longer drains it. A power-down entered
+before the timer ran out left H floating high,
+free to drift to mid-rail.} 4200 -100 0 0 0.25 0.25 {}
 N 260 -800 3540 -800 {}
 N 260 -160 3540 -160 {}
 N 3540 -160 3660 -160 {}
+N 3540 -800 3860 -800 {}
+N 3660 -160 4060 -160 {}
+N 3860 -700 3860 -730 {}
+N 3860 -730 3860 -800 {}
+N 3860 -670 3860 -480 {}
+N 3860 -480 3860 -290 {}
+N 3860 -260 3860 -230 {}
+N 3860 -230 3860 -160 {}
+N 3820 -700 3820 -480 {}
+N 3820 -480 3820 -260 {}
+N 3820 -480 3780 -480 {}
+N 3860 -480 3900 -480 {}
+N 4060 -260 4060 -230 {}
+N 4060 -230 4060 -160 {}
 N 3660 -230 3660 -160 {}
 N 3660 -260 3660 -230 {}
 N 600 -700 600 -730 {}
@@ -165,6 +181,7 @@ C {devices/ipin.sym} 100 -880 0 0 {name=p4 lab=FB sim_pinnumber=4}
 C {devices/iopin.sym} 120 -840 0 0 {name=p5 lab=VOUT sim_pinnumber=5}
 C {devices/ipin.sym} 100 -800 0 0 {name=p6 lab=PB sim_pinnumber=6}
 C {devices/ipin.sym} 100 -760 0 0 {name=p7 lab=CAL sim_pinnumber=7}
+C {devices/ipin.sym} 100 -720 0 0 {name=p8 lab=BIAS_EN sim_pinnumber=8}
 C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=T
@@ -534,3 +551,49 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3660 -290 3 0 {name=l43 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 3620 -260 0 0 {name=l44 sig_type=std_logic lab=HN}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 -700 0 0 {name=EIP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 -260 0 0 {name=EIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3780 -480 0 0 {name=l45 sig_type=std_logic lab=BIAS_EN}
+C {devices/lab_pin.sym} 3900 -480 0 1 {name=l46 sig_type=std_logic lab=EN_N}
+C {sky130_fd_pr/nfet_01v8.sym} 4040 -260 0 0 {name=HD
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4060 -290 3 0 {name=l47 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 4020 -260 0 0 {name=l48 sig_type=std_logic lab=EN_N}

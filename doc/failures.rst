@@ -537,3 +537,14 @@ Beside the second stage, the first stage's 4 uA tail, the feedforward
 amplifier's 3 uA, the bias and trim references' 2 uA and the divider's
 0.9 uA leave about 10 uA, so 15 uA needs a second stage of under 5 uA. We
 kept the margin at yield level and left the stretch missed.
+
+Rm ten times too large passes the locked margin row
+---------------------------------------------------
+
+With RC on node C the planted fault of Rm at L=140 left 46.7 degrees at tt
+and 50 uA, and 47.2 and 49.0 degrees at ss_cold and ff_hot, so the locked row
+phase_margin no longer failed and the fault check of the regulator's run
+failed (fault_rm_ten_times of `signoff run signoff/lipreg.toml`, before this
+note). The slip still takes about 19 degrees from the light-load margin,
+which puts mean less three sigma of 30 samples near 40 degrees. The fault now
+targets the project row phase_margin_3sigma.

@@ -1,10 +1,9 @@
 lipreg model comp: impedance of the Rm-Cm branch from n1 to VOUT, switch closed
 * The model bench inserts the corner, the cells and .param n1_level here.
 vin vin 0 {vdd}
-vref vref 0 0.6
 vout vout 0 1.2
 vn1 n1 0 dc {n1_level} ac 1
-xcomp vin 0 vout n1 0 vref lipreg_comp
+xcomp vin 0 vout n1 0 vin lipreg_comp
 
 .control
 set wr_singlescale

@@ -46,7 +46,7 @@ xs1 vin_stage1 0 vref fb n1 nd pb lipreg_stage1
 xdac vin_trimdac 0 nd n1 ntrim t0 t1 t2 t3 t4 cal lipreg_trimdac
 xs2 vin_stage2 0 n1 n2 pb cal lipreg_stage2
 xff vin_ffwd 0 vref fb vout pb cal bias_en lipreg_ffwd
-xcm vin_comp 0 vout n1 cal vref lipreg_comp
+xcm vin_comp 0 vout n1 cal pb lipreg_comp
 xpass vin_pass 0 vout n2 cal bias_en lipreg_pass
 xdiv vout fbdiv 0 lipreg_divider
 xlatch vin_latch 0 n2 strobe cal cmp lipreg_latch

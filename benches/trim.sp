@@ -1,13 +1,15 @@
 lipreg trim: error after calibration, after a re-enable at light load, and at mid-scale, in one run
 .include ../spice/lipreg.spice
 .include ../spice/lipreg_erramp.spice
-.param vdd=1.8 iload=1m
+.param vdd=1.8 iload=1m rref_ohm=200k
 
 * SUPPLIES AND REFERENCES
 vin vin_source 0 {vdd}
 rin vin_source vin 0.5
+* VREF comes through the largest source impedance that the datasheet allows,
+* as from a tap of a reference's resistor string.
 vref vref_source 0 0.6
-rref vref_source vref 1k
+rref vref_source vref {rref_ohm}
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 1u
 
@@ -76,8 +78,12 @@ meas tran vout_pre avg v(vout) from=132u to=139.5u
 meas tran supply_current avg i(vin) from=46u to=52.5u
 
 * RM WHILE THE RE-ENABLE SEARCHES
+* CAL rises at 58.5 us with RM where the disable left it, and the search
+* proper starts after the nine settle cycles, at 67.5 us.
 meas tran rm_low min v(xanalog.xcore.xcm_rm) from=59.5u to=87u
 meas tran rm_high max v(xanalog.xcore.xcm_rm) from=59.5u to=87u
+meas tran rm_search_low min v(xanalog.xcore.xcm_rm) from=68u to=87u
+meas tran rm_search_high max v(xanalog.xcore.xcm_rm) from=68u to=87u
 
 * CODES
 * The mid-scale phase is read on the trim lines, the searches on the
@@ -107,6 +113,9 @@ let code_pre = 16 * (mid4 gt half) + 8 * (mid3 gt half) + 4 * (mid2 gt half) + 2
 let code = 16 * (cal4 gt half) + 8 * (cal3 gt half) + 4 * (cal2 gt half) + 2 * (cal1 gt half) + (cal0 gt half)
 let code_controller = 16 * (out4 gt half) + 8 * (out3 gt half) + 4 * (out2 gt half) + 2 * (out1 gt half) + (out0 gt half)
 let code_reenable = 16 * (re4 gt half) + 8 * (re3 gt half) + 4 * (re2 gt half) + 2 * (re1 gt half) + (re0 gt half)
+let code_first = code
+let code_second = code_reenable
+let code_difference = code_second - code_first
 
 * STEP OF THIS CORNER
 * The extracted core's devices are renumbered, so gm1 and the unit current
@@ -140,11 +149,13 @@ let code_implied = 16 - vout_err_pre_mv / step_mv
 let code_offset = code - code_implied
 let rm_low_v = rm_low
 let rm_high_v = rm_high
+let rm_search_low_v = rm_search_low
+let rm_search_high_v = rm_search_high
 let supply_ua = -1e6 * supply_current
 let done_pre_us = 1e6 * done_pre
 let done_cal_us = 1e6 * done_cal
 let done_reenable_us = 1e6 * done_reenable
-print code code_reenable code_pre code_implied code_offset step_mv vout_err_pre_mv vout_err_mv vout_err_reenable_mv
-print rm_low_v rm_high_v supply_ua done_pre_us done_cal_us done_reenable_us
+print code code_reenable code_first code_second code_difference code_pre code_implied code_offset step_mv vout_err_pre_mv vout_err_mv vout_err_reenable_mv
+print rm_low_v rm_high_v rm_search_low_v rm_search_high_v supply_ua done_pre_us done_cal_us done_reenable_us
 .endc
 .end

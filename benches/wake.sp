@@ -7,7 +7,7 @@ lipreg wake: search, power-downs with the clock stopped, and wakes at the kept c
 vin vin_source 0 {vdd}
 rin vin_source vin 0.5
 vref vref_source 0 0.6
-rref vref_source vref 1k
+rref vref_source vref 200k
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 1u
 

@@ -106,7 +106,10 @@ set devices {
     comp    XSWP  pfet  1    0.15  1  1  {RM CAL N1 VIN}
     comp    XRM   rpo   1.41 14    1  1  {RC RM VSS}
     comp    XCM   mim   25   25    1  8  {RC VOUT}
-    comp    XHOLD nfet  1    0.5   1  1  {RM CAL VREF VSS}
+    comp    XHOLD nlvt  1    0.5   1  1  {RM CAL LEVEL VSS}
+    comp    XHD   nlvt  1    2     1  1  {LEVEL LEVEL VSS VSS}
+    comp    XHS   pfet  1    0.15  1  1  {LEVEL CALN LS VIN}
+    comp    XHP   pfet  2    4     3  1  {LS PB VIN VIN}
 }
 
 # Leaf ports on the core's nets, from spice/lipreg_erramp.spice
@@ -117,7 +120,7 @@ set portmap {
     trimdac {VIN VIN VSS VSS ND ND N1 N1 NTRIM NTRIM T0 T0 T1 T1 T2 T2 T3 T3 T4 T4 CAL CAL}
     stage2  {VIN VIN VSS VSS N1 N1 N2 N2 PB PB CAL CAL}
     ffwd    {VIN VIN VSS VSS VREF VREF FB FB VOUT VOUT PB PB CAL CAL BIAS_EN BIAS_EN}
-    comp    {VIN VIN VSS VSS VOUT VOUT N1 N1 CAL CAL VREF VREF}
+    comp    {VIN VIN VSS VSS VOUT VOUT N1 N1 CAL CAL PB PB}
 }
 set ports {VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2}
 
@@ -647,8 +650,8 @@ set cursor [expr {$pair_right + 1.2 + $gap}]
 foreach name {XS1N XS1P XS2N XS2P XCIP XCIN} { place calsw $name }
 
 # COMP
-# Miller switches beside the pair, which keeps N1 short
-foreach name {XSWN XSWP XHOLD XCIP XCIN} { place comp $name }
+# Miller switches and the RM hold beside the pair, which keeps N1 short
+foreach name {XSWN XSWP XHOLD XHD XHS XHP XCIP XCIN} { place comp $name }
 end_band 1.5
 
 # TRIMDAC

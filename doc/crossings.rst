@@ -25,90 +25,89 @@ is drawn.
      - VOUT 2 mA (V)
      - start-up 2 mA (us)
    * - tt, 1.8 V, 27 C
-     - 551.2
-     - 21.38
-     - 63.39
-     - 16.67
-     - 85.81
-     - 90.55
-     - 33.66
-     - 55.82
-     - 8.558
-     - 6.479
-     - 1.202
+     - 551.7
+     - 21.35
+     - 66.19
+     - 18.25
+     - 75.79
+     - 81.99
+     - 47.53
+     - 60.46
+     - 5.851
+     - 6.804
+     - 1.201
      - 1.199
-     - 35.87
+     - 35.83
    * - ss, 1.62 V, 0 C, passives high
-     - 243.4
-     - 20.37
-     - 69.22
-     - 19.04
-     - 86.61
-     - 92.75
-     - 35.39
-     - 53.06
-     - 9.774
-     - 7.484
-     - 1.202
+     - 243.9
+     - 20.35
+     - 67.88
+     - 19.22
+     - 77.3
+     - 84.44
+     - 49.6
+     - 58.33
+     - 6.397
+     - 6.967
+     - 1.201
      - 1.198
-     - 36.49
+     - 36.45
    * - ff, 1.98 V, 85 C, passives low
-     - 908.1
-     - 23.41
-     - 56.05
-     - 14.54
-     - 84.76
-     - 89.39
-     - 41.68
-     - 56.61
-     - 11.69
-     - 5.581
-     - 1.206
-     - 1.198
-     - 36.12
+     - 909.5
+     - 23.48
+     - 65.97
+     - 18.16
+     - 74.13
+     - 80.45
+     - 42.87
+     - 65.27
+     - 6.874
+     - 7.551
+     - 1.204
+     - 1.2
+     - 35.97
    * - ff, 1.62 V, 85 C, passives low
-     - 551.6
-     - 23.39
-     - 64.96
-     - 17.46
-     - 87.16
-     - 94.43
-     - 44.63
-     - 51.95
-     - 14.11
-     - 7.235
-     - 1.206
-     - 1.197
-     - 36.69
+     - 552.7
+     - 23.44
+     - 69.55
+     - 19.77
+     - 78.12
+     - 85.68
+     - 45.78
+     - 60.21
+     - 8.226
+     - 8.654
+     - 1.204
+     - 1.199
+     - 36.25
    * - ss, 1.62 V, 0 C, passives low
-     - 243.4
-     - 20.37
-     - 65.56
-     - 17.56
-     - 86.07
-     - 92.73
-     - 30.19
-     - 54.32
-     - 8.174
-     - 6.036
-     - 1.202
+     - 244.1
+     - 20.34
+     - 69.5
+     - 19.79
+     - 78.3
+     - 87.13
+     - 47.69
+     - 57.52
+     - 6.135
+     - 6.811
+     - 1.2
      - 1.198
-     - 35.52
+     - 35.57
    * - ff, 1.98 V, 85 C, passives high
-     - 908.1
-     - 23.41
-     - 60.92
-     - 16
-     - 85.51
-     - 89.67
-     - 47.01
-     - 56.55
-     - 13.26
-     - 6.924
-     - 1.206
+     - 909.2
+     - 23.48
+     - 64.39
+     - 17.59
+     - 73.95
+     - 79.54
+     - 45.43
+     - 65.3
+     - 7.478
+     - 7.695
+     - 1.201
      - 1.198
-     - 37.22
+     - 37.13
 
-- PSRR at 2 mA, ss_cold (dB): 39.52
-- Rows missed, stretch rows included: 
-  - row phase_margin_stretch, missed on the schematic: 56.0521 deg (at least 60) at ff_hot iload=50u; 3 values from 56.052 to 89.391, 1 outside
+- PSRR at 2 mA, ss_cold (dB): 47.58
+- Rows missed, stretch rows included: none

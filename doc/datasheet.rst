@@ -25,7 +25,8 @@ Features:
 - offset trimmed at every enable in about 32 us, or a kept code restored in
   12 clock cycles
 - power-down with the trim code held, also with the clock stopped
-- error amplifier core drawn in Magic (43,920 um2), DRC clean and LVS matched
+- error amplifier core drawn in Magic (50,467 um2), DRC clean and LVS matched
+- output current limited to 3.5 to 5.6 mA with the output shorted
 - controller in synthesisable SystemVerilog, placed and routed on sky130hd
 
 .. figure:: lipreg_erramp_layout.png
@@ -57,7 +58,7 @@ Pins
      - regulated output, 500 pF of cap_mim_m3_1 to VSS
    * - VREF
      - input
-     - 0.6 V
+     - 0.6 V, up to 200 kOhm source
      - reference, drives gates only
    * - IBIAS
      - input
@@ -89,7 +90,8 @@ Operation
 
 When EN rises, the controller turns on the bias and raises CAL. The pass gate
 is pulled to VIN and isolated from the second stage, the feedback input is
-taken from VREF, and the Rm-Cm node is held at VREF. After eight settling
+taken from VREF, and the Rm-Cm node is held at a level that an LVT diode in
+the core makes while CAL is high. After eight settling
 cycles the controller sets the trim code MSB first. Each bit takes four
 cycles, and the latch compares the second-stage output with a VIN/2 tap on the
 fourth. A half-step source on the diode side of the mirror, on only while CAL
@@ -131,15 +133,30 @@ signoff/lipreg.toml``), written out by ``make plots`` from its table of
 figures. Each column gives the least and greatest figure at that corner over
 the loads and mismatch samples of the row. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V,
-85 C, low). Rows with mismatch use 10 fixed-seed samples. In every transistor
-bench the error amplifier core is simulated as extracted from its layout, and
-the pass device, divider, latch and kit buffers as schematics with junction
-areas. The controller runs as its RTL in d_cosim. Rows marked stretch gate
+85 C, low). Rows with mismatch use 10 or 30 fixed-seed samples, and rows
+marked "mean and three sigma" are judged on that statistic of 30 samples. In
+every transistor bench the error amplifier core is simulated as extracted
+from its layout, and the pass device, divider and latch as schematics with
+junction areas. The kit buffers are the kit's cell netlists, which carry no
+junction areas or wire capacitance. VREF is driven through 200 kOhm. The
+controller runs as its RTL in d_cosim. Rows marked stretch gate
 nothing. The flow's rows time the routed controller at the kit's slow and
 fast Liberty within one run, and the logic rows run the RTL in Icarus, so they
 show under tt only.
 
 .. include:: characteristics.rst
+
+Output current limit
+--------------------
+
+The loop limits the output current by itself. With the output shorted, n1
+falls, M5 turns off, and the second stage sinks its largest current from the
+gate node, about 200 uA, which the replica ratio of 24 scales to the pass
+device. With the output shorted to VSS through 1 Ohm the loop holds 3.52 to
+4.19 mA at ss_cold, 3.97 to 5.14 mA at tt and 4.36 to 5.57 mA at ff_hot over
+30 mismatch samples (short bench of the sign-off run), so the pass device
+and the supply see at most 2.8 times the full load. The limit is not a
+protected state: VIN carries the limit for as long as the short lasts.
 
 Typical curves
 --------------
@@ -251,17 +268,58 @@ We had to change two points of the paper's scheme:
   second-stage output would leave a right-half-plane pair at light load.
 - The feedforward amplifier is AC-coupled to gmf, because its gain would
   turn its own offset into a large error in the sink current (finding 3).
+- The second stage's internal node is held by a 218 kOhm resistor beside
+  the mirror's input device, so at light load the inner loop's gain follows
+  the resistor and the load rather than the thresholds of a few small
+  devices (finding 20).
 
-At tt the return ratio at the pass gate crosses unity at 3.1 to 4.8 MHz with
-63 to 91 degrees of margin over the load range (loop bench of the sign-off
-run).
+The table compares our runs with the paper's amplifier. Our DC gain is the
+return ratio of the regulator's loop at the pass gate at 1 Hz, and our power
+is the quiescent power at no load, VIN times the quiescent current. The load
+current itself is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SMGFC paper
+     - lipreg-autotrim, tt
+   * - DC loop gain
+     - 74 dB
+     - 81.9 dB at 50 uA, 66.9 dB at 1 mA, 60.2 dB at 2 mA
+   * - Unity-gain frequency
+     - 21.9 MHz
+     - 3.21 MHz at 50 uA, 7.11 MHz at 1 mA
+   * - Phase margin
+     - 52 degrees
+     - 66.2 degrees at 50 uA, 75.8 at 1 mA
+   * - Load capacitance
+     - 300 pF
+     - 500 pF
+   * - Power
+     - 0.24 mW
+     - 0.043 mW (24.0 uA at 1.8 V)
+   * - UGF times load over power
+     - about 27,400 MHz·pF/mW
+     - 37,100 at 50 uA, 82,200 at 1 mA (MHz·pF/mW)
+
+Our figures are from the loop bench of the sign-off run (rows loop_dc_gain,
+loop_unity_frequency and phase_margin) and from the iq bench at tt without
+mismatch (`signoff sim signoff/lipreg.toml iq --corner tt --samples 0`). The
+paper's figures are those of its own three-stage amplifier, as quoted above.
+At 2 mA the pass device's gain falls, which leaves the loop gain at 57.6 to
+60.2 dB over the corners.
 
 Limits of use
 -------------
 
 - The loop is stable with only the divider's current as load (no-load phase
-  margin of at least 30 degrees over the corners and crossings,
-  doc/crossings.rst), but every row is held from 50 uA up.
+  margin of at least 40.3 degrees over 30 mismatch samples at ss_cold and
+  ff_hot, and 42.9 degrees at worst over the corners and crossings,
+  doc/crossings.rst),
+  but every row is held from 50 uA up.
+- VREF may come through up to 200 kOhm. It drives gates only, and the Rm-Cm
+  node is held from the core's own level during calibration.
 - A wake with a kept code does not search again. The trim step rises about
   13 % from 0 to 85 C, so a part whose offset lies beyond the specified trim
   reach of ±15 mV at the input should enable with keep low after a large
@@ -269,7 +327,8 @@ Limits of use
 - The controller's leakage in power-down is taken from the kit's Liberty,
   because d_cosim draws no current.
 - The pass device, divider and latch are simulated as schematics with
-  junction areas. Only the error amplifier core is drawn.
+  junction areas, and the kit buffers as the kit's cell netlists, which have
+  none. Only the error amplifier core is drawn.
 - The output noise is an estimate from .noise of the closed loop after
   calibration, because ngspice has no periodic noise analysis. It counts the
   1 kOhm source of VREF but not the reference's own noise.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and later by a second reading of the plan. The
-first cut was then reviewed again (findings 10 to 19). The table keeps each
+first cut was then reviewed again (findings 10 to 19), and the signed-off
+regulator once more (findings 20 to 27). The table keeps each
 failing case, its fix and the test or run that covers it. Results are from
 the sign-off run of this revision (``signoff run signoff/lipreg.toml``, the
 error amplifier core extracted from its layout, the pass device, divider and
@@ -29,7 +30,7 @@ another run.
        plate on VOUT.
      - loop bench at 50 uA, 1 mA and 2 mA at every corner, no-load point
        printed; step bench with a 10 uA kick of 100 ns edges
-     - Phase margin 56.1 to 92.7 degrees, worst at ff_hot and 50 uA. After the
+     - Phase margin 66.0 to 84.4 degrees, worst at ff_hot and 50 uA. After the
        kick VOUT recovers with no second extreme above 20 uV at every corner.
        A first draft with the gate at 32 kOhm and 0.6 pF rang at 50 uA, and
        the first cut missed 45 degrees at ff_hot (doc/failures.rst).
@@ -39,8 +40,12 @@ another run.
      - Double injection between n2 and the pass gate. The margin is the worst
        over every unity crossing. Gain margin of at least 10 dB.
      - loop bench, scripts/loopgain.py with its tests; the planted fault
-       fault_rm_ten_times, caught by phase_margin
-     - Gain margin 14.5 dB or more. Rm three times too large (L=42) leaves
+       fault_rm_ten_times, caught by phase_margin_3sigma
+     - Gain margin 18.2 dB or more. With the second stage of finding 20, Rm
+       ten times too large leaves 40.3 to 51.9 degrees over the 30 samples at
+       ss_cold and ff_hot, 38.0 degrees at mean less three sigma at ss_cold,
+       which the fault check catches (fault_rm_ten_times of the sign-off
+       run). Before that stage, Rm three times too large (L=42) left
        51.8 degrees and 12.5 dB at ff_hot and 50 uA on the extracted core and
        fails no row of the specification, so the planted fault is Rm ten times
        too large (L=140, on the sheet and in the layout). It gives 38.0
@@ -53,7 +58,8 @@ another run.
        triode NMOS pair. The gate is reset while CAL is high and for about
        9 us after.
      - iq with 10 samples; the trim bench's supply current
-     - 25.9 to 28.5 uA at no load over 10 samples at tt. Two earlier bias
+     - 22.9 to 25.1 uA at no load over 10 samples at tt, 26.2 uA at mean and
+       three sigma of 30 samples. Two earlier bias
        networks read up to 320 uA and 34 uA (doc/failures.rst).
    * - 4. One clock cycle per decision is too short for n1, and a plain SAR
        leaves a residual of zero to one step.
@@ -65,7 +71,7 @@ another run.
      - trim bench at tt printing the final code beside the code that the
        error before trim implies (16 less the error over the 2.78 mV step of
        trim_span at tt); cal_error at every corner
-     - Error after calibration -3.0 to +2.3 mV over the three corners with 10
+     - Error after calibration -1.2 to +2.2 mV over the three corners with 10
        samples each. See findings 12 and 13 for the code against the implied
        code. The controller's bench drives the real-number model with
        offsets 0.3 step to either side of every trial level, with n1's
@@ -106,8 +112,8 @@ another run.
        large, since three times fails no row (finding 2).
      - model bench and row model_undershoot at every corner; the model bench
        on a copy with fault_rm_ten_times
-     - Undershoot of the model against the transistors 9.7, 6.4 and 4.7 % at
-       tt, ss_cold and ff_hot (`signoff sim signoff/lipreg.toml model`). With
+     - Undershoot of the model against the transistors 10.3, 7.1 and 7.4 % at
+       tt, ss_cold and ff_hot (model bench of the sign-off run). With
        the fault the model's Rm reads 32.7 kOhm against 3.86 kOhm and Cm 9.58
        against 10.07 pF at tt, and gm1 and the trim step move with them.
    * - 8. A kept trim code is wrong at another temperature.
@@ -130,8 +136,10 @@ another run.
        The samples end at codes 14 to 17, and their error at the other end
        of the range stays within 2.3 mV (`signoff sim signoff/lipreg.toml
        trim_drift --corner tt --samples 3`).
-       Every wake kept code 16 and came back within 0.01 mV of the searched
-       output.
+       Over 30 samples in the sign-off run the part at the reach moves 3.80
+       to 4.19 mV, and 4.21 mV at mean and three sigma, which is printed as an
+       aim. Every wake kept its searched code, 8 or 9 codes from mid-scale
+       (finding 22), and came back within 0.01 mV of the searched output.
    * - 9. A code found at 0 C drifts past the limit when the die warms to
        85 C with the supply enabled (second reading, a 12 mV offset sample).
      - moderate
@@ -140,37 +148,37 @@ another run.
        the project rows trim_drift_warmed and trim_drift_cooled.
      - trim_drift bench, 10 samples at tt: search at one end of the range,
        error at the other, same netlist and sample
-     - -1.3 to +2.3 mV at 85 C with the code found at 0 C, -1.8 to +0.4 mV
-       at 0 C with the code found at 85 C. Error before trim spans -4.3 to
-       +5.1 mV at the output over 30 samples, so the 12 mV case lies beyond
+     - -2.2 to +1.9 mV at 85 C with the code found at 0 C, -2.3 to +1.8 mV
+       at 0 C with the code found at 85 C, over 30 samples (within 3.5 mV at
+       mean and three sigma). Error before trim spans -6.2 to +3.6 mV at the
+       output over 30 samples, so the 12 mV case lies beyond
        the samples run. trim_step_drift covers a part at the trim's reach
        (finding 8).
    * - 10. During a search that follows a disable, the floating Rm-Cm node
        (RM) sits below VSS and the open Miller switch draws current from n1
        (ff_hot, code 14 where 15 is right).
      - serious
-     - RM held at VREF by an NMOS while CAL is high. The same run also showed
+     - RM held by an NMOS while CAL is high, now at the core's own level
+       (finding 21). The same run also showed
        the search oscillating through the calibration pull-up, which kicked
        PB. The pull-up now has its own bias (doc/failures.rst).
      - trim bench: a 1 us disable at 50 uA and a second search in the same
        transient, RM printed; project row cal_error_reenable at every corner
        with 10 samples
-     - RM 0.589 to 0.603 V during the second search. The second search ends
-       at the code of the first in 27 of 30 samples, and one code away in
-       three samples at ff_hot whose code lies near a trial level. Error after
-       it -3.0 to +2.9 mV.
+     - RM 0.611 to 0.720 V during the second search. The second search ends
+       at the code of the first in all 30 samples (row cal_code_repeat,
+       finding 26). Error after it -1.2 to +2.2 mV.
    * - 11. The phase margin at ff_hot and 50 uA rises and falls with VIN,
        because the short pass device's DIBL raises the replica ratio.
      - serious
      - Pass device of 48 units W=4 um L=0.2 um and a replica of two of the
-       same units (ratio 24), stage-2 bias 15 uA, M9 and M10 at W=0.5 um with
-       a ratio of 10, LVT Miller switch. Seven attempts are recorded in
-       doc/failures.rst.
+       same units (ratio 24), LVT Miller switch, and the second stage of
+       finding 20. Seven attempts are recorded in doc/failures.rst.
      - loop bench at every corner and load; loop at ff_hot_lowvin and
        ff_hot_highrc in the crossings run (doc/crossings.rst)
-     - 56.1 degrees at ff_hot and 50 uA, 65.0 at ff_hot_lowvin and 60.9 at
-       ff_hot_highrc, all on the extracted core. The stretch of 60 degrees is
-       missed at ff_hot.
+     - 66.0 degrees at ff_hot and 50 uA, 69.6 at ff_hot_lowvin and 64.4
+       at ff_hot_highrc, all on the extracted core. The stretch of 60 degrees
+       is met at every corner and load without mismatch.
    * - 12. The calibration can leave the output further from 1.2 V than no
        trim.
      - serious
@@ -179,11 +187,10 @@ another run.
        code and the code implied by the error before trim over the corner's
        own step (trim_span on the extracted core at the same supply).
      - trim bench at every corner with 10 samples
-     - The final code lies -0.79 to +0.83 codes from the implied code in the
-       30 samples. Error after calibration -3.0 to +2.3 mV, before trim -4.3
-       to +5.1 mV. The largest, -3.0 mV at ss_cold (sample 8), is 1.13 steps
-       of 2.66 mV, so the aim of one step is missed there by 0.35 mV, well
-       inside the 10 mV limit.
+     - The final code lies -0.39 to +0.72 codes from the implied code in the
+       30 samples. Error after calibration -1.2 to +2.2 mV, before trim -6.2
+       to +3.6 mV, with VREF through 200 kOhm. The largest, +2.2 mV at ff_hot
+       (sample 4), is 0.71 steps of 3.08 mV.
    * - 13. The fixed calibration pull-up matches the gate sink at 1 mA only at
        tt.
      - moderate
@@ -202,10 +209,10 @@ another run.
        feedforward amplifier's NMOS load M4 is a diode at DC through a
        triode NMOS and a 39 um MIM, so FO sits at M4's Vgs whatever the pair's
        offset (a 20 mV offset moves FO by 8 to 11 mV).
-     - project row phase_margin_mismatch, 50 uA, 10 samples at ss_cold and
-       ff_hot
-     - 45.7 to 77.7 degrees on the extracted core, worst at ff_hot sample 2,
-       0.7 degrees above the limit.
+     - project row phase_margin_mismatch, 50 uA, now 30 samples at ss_cold
+       and ff_hot, and the rows of finding 20
+     - 63.9 to 75.0 degrees on the extracted core, worst at ff_hot sample 27.
+       Before the second stage of finding 20 it read 45.7 degrees.
    * - 15. An aborted search leaves a partial code that keep reuses.
      - moderate, serious for the power-down state
      - A kept-code register loaded only when a search completes, with a
@@ -215,9 +222,9 @@ another run.
      - wake bench: a search, 60 us of power-down with the clock stopped,
        then a wake with keep high, at every corner, 50 uA and 2 mA; the
        controller's own bench and the reset test
-     - Code 16 before, during and after power-down in all six runs. The wake
-       closes the loop 11.3 us after en with no search, and VOUT is within
-       1 % 14.9 to 16.3 us after en. bias_en and done fall 5 to 6 ns after
+     - The searched code (24 or 25, finding 22) before, during and after
+       power-down in all six runs. The wake closes the loop 11.3 us after en
+       with no search, and VOUT is within 1 % 15.2 to 16.4 us after en. bias_en and done fall 5 to 6 ns after
        en with the clock stopped. The controller's bench against the model
        aborts in the settle cycles and at each of the five bits, and every
        following enable with keep high searched again and ended at the new
@@ -231,8 +238,10 @@ another run.
        series with Rm). It is now an LVT NMOS of W=4 um. The README states the
        50 uA minimum load.
      - no-load point of the loop bench at every corner and crossing
-     - No-load phase margin 30.2 degrees at ss_cold_lowrc (was 11.9) and 33.7
-       to 47.0 degrees elsewhere, on the extracted core (doc/crossings.rst).
+     - No-load phase margin 42.9 degrees at ff_hot and 45.4 to 49.6 degrees
+       at the other corners and crossings, on the extracted core
+       (doc/crossings.rst). With the first LVT switch it was 30.2 degrees at
+       ss_cold_lowrc (11.9 before).
    * - 17. The tail's saturation at ss_cold is shown by no run.
      - moderate
      - None needed in the circuit. The pair's well stays on its common
@@ -246,15 +255,114 @@ another run.
        before mismatch.
      - moderate
      - The residual after calibration is now within one step, and the
-       load regulation at ff_hot is 8.5 mV between 50 uA and 2 mA.
+       load regulation at ff_hot is 3.7 mV between 50 uA and 2 mA.
      - project row regulation_mismatch, 50 uA and 2 mA at ff_hot with 10
        samples on the start-up bench
-     - 1.1950 to 1.2067 V, 5.3 mV from the upper limit.
+     - 1.1971 to 1.2043 V, 7.7 mV from the upper limit.
    * - 19. At 2 mA and ss_cold the pass device works in triode and the loop's
        gain collapses.
      - moderate
      - Pass device of W=192 um at L=0.2 um, saturated at 2 mA and ss_cold
        (VDS 0.416 V against a VDSAT of 0.247 V on the schematic).
      - psrr and start-up at 2 mA and ss_cold in the crossings run
-     - Supply rejection at 2 mA and ss_cold 39.5 dB (was 26.1), VOUT 1.1984 V
-       (was 1.1965), on the extracted core (doc/crossings.rst).
+     - Supply rejection at 2 mA and ss_cold 47.6 dB (26.1 before the fix),
+       VOUT 1.1984 V (1.1965 before), on the extracted core
+       (doc/crossings.rst).
+   * - 20. The light-load margin does not survive mismatch: one of 10 samples
+       on another draw at ff_hot and 50 uA read 36.5 degrees and 9.5 dB, and
+       30 samples spread from 40.1 to 65.7 degrees.
+     - serious
+     - Node C of the second stage is held by RC, 218 kOhm of res_high_po to
+       VSS, so at light load its resistance follows RC and not M9, which
+       carries 0.1 uA. The gate-sink mirror is 1:24 from a 12 uA bias, with
+       one res_high_po unit under M9 and 24 in parallel under M10. A fit over
+       30 samples had put 4 of 7.5 degrees of sigma on M9's threshold
+       (doc/failures.rst).
+     - project rows phase_margin_mismatch (every sample), phase_margin_3sigma
+       and gain_margin_3sigma (mean less three sigma), 30 samples at ss_cold
+       and ff_hot at 50 uA, with the no-load point printed from the same runs
+     - Every sample 63.9 degrees or more. Mean less three sigma 59.8 degrees
+       at ss_cold and 60.8 at ff_hot, gain margin 15.7 and 16.0 dB. The aim
+       of 60 degrees is missed by 0.2 degrees at ss_cold. No load 40.3 to
+       51.9 degrees. Before the change, 30 samples on the seed-7 draw read 36.5
+       to 71.9 degrees (`signoff sim signoff/lipreg.toml loop --corner ff_hot
+       --at iload=50u --samples 30 --seed 7`), and 58.4 to 68.0 with RC of
+       290 kOhm on the same draw.
+   * - 21. While CAL is high RM is held at VREF, so VREF carries the Rm-Cm
+       node's charge, and RM sags to 0.41 to 0.46 V with VREF through
+       200 kOhm.
+     - moderate
+     - RM is held from LEVEL, an LVT diode in the comp leaf fed with 3 uA from
+       PB through a switch that conducts only while CAL is high, so VREF drives
+       gates only and the quiescent current is unchanged. The whole-circuit
+       benches drive VREF through 200 kOhm.
+     - trim bench at every corner with 10 samples, VREF through 200 kOhm;
+       cal_error, cal_error_reenable and cal_code_repeat
+     - RM 0.611 to 0.720 V during the search after the re-enable. Error after
+       calibration -1.2 to +2.2 mV and after the re-enable the same to
+       0.01 mV.
+   * - 22. Every wake run searched code 16, the reset code, so the wake rows
+       could not see a lost code.
+     - moderate
+     - No port of the core moves the search, since both pair inputs sit on
+       VREF while CAL is high. The wake bench draws about 0.44 uA from the
+       first stage's mirror node ND through a kit resistor, which stands for
+       an input offset of about 10 mV.
+     - wake bench at every corner, 50 uA and 2 mA; rows wake_code,
+       wake_shift and the new wake_code_distance
+     - The search ends 8 or 9 codes from mid-scale (24 or 25). The code is
+       kept through power-down and the wakes, and VOUT comes back within
+       0.01 mV.
+   * - 23. The closed-loop benches lacked the top's wire loads on n2 and
+       FBDIV, and the README gave the kit buffers junction areas that their
+       netlists do not have.
+     - moderate
+     - benches/closed_loop.spice and the model's core deck carry 10 fF on n2
+       and on FBDIV, as the top does. The README and the datasheet say that
+       the kit cells carry W and L only.
+     - loop, step, psrr and noise benches
+     - On the signed-off second stage the loads moved the margin at ff_hot
+       and 50 uA from 56.05 to 55.56 degrees (loop bench, no mismatch). The
+       sign-off run includes them.
+   * - 24. The model's n1 capacitance was the 104 fF sum of the extracted
+       wiring capacitors.
+     - moderate
+     - The model bench drives n1 of the extracted core with an AC current,
+       holds fb, n2, VOUT and the Rm-Cm node, and takes the capacitance from
+       the admittance between 10 kHz and 1 MHz (scripts/model_params.py, with
+       tests). The wiring sum is printed beside it.
+     - model bench at every corner
+     - stage1_cap 403 to 410 fF against a wiring sum of 105 fF. Model
+       undershoot 10.3, 7.1 and 7.4 % from the transistors' at tt, ss_cold and
+       ff_hot.
+   * - 25. A power-down entered while the feedforward reset timer runs left
+       its node H without a keeper.
+     - moderate
+     - An NMOS driven from inverted BIAS_EN pulls H low in every power-down
+       state. The leaf takes BIAS_EN as a new port.
+     - wake bench: en falls 3 us after the done of a wake, while the timer
+       runs, then 42 us of power-down and a last wake, at every corner
+     - The power-down current after it is 1.8 nA at tt and 153 nA at ff_hot,
+       and the following wake reaches 1 % in 15.2 to 16.4 us at its kept code.
+       The old leaf held H at 1.37 V and drew 161 nA at tt in the same case.
+   * - 26. Two searches of one part ended one code apart in 3 of 10 samples
+       at ff_hot.
+     - moderate
+     - The term that moved the decision was not isolated in a run of its
+       own. With the second stage of finding 20 and RM held from LEVEL,
+       both searches end on the same code in every sample run. The trim bench prints both
+       codes, and the row cal_code_repeat holds their change at zero.
+     - trim bench at every corner with 10 samples
+     - The same code in all 30 samples. Error after calibration -1.2 to
+       +2.2 mV, within the aim of 2 mV except one sample at ff_hot.
+   * - 27. The output current limits itself at about twice full load,
+       unstated and untested.
+     - moderate
+     - The limit is the second stage's largest sink times the replica ratio.
+       The source resistors of finding 20 halve its spread, and the 1:24
+       mirror sets it at about 4 mA. The datasheet states it.
+     - short bench: the closed loop at 1 mA, then the output shorted through
+       1 Ohm, at every corner with 30 samples; rows short_circuit_current and
+       short_circuit_current_3sigma (3 to 10 mA)
+     - 3.52 to 4.19 mA at ss_cold, 3.97 to 5.14 at tt and 4.36 to 5.57 at
+       ff_hot, and 3.49 to 5.92 mA at mean and three sigma.

@@ -548,3 +548,40 @@ failed (fault_rm_ten_times of `signoff run signoff/lipreg.toml`, before this
 note). The slip still takes about 19 degrees from the light-load margin,
 which puts mean less three sigma of 30 samples near 40 degrees. The fault now
 targets the project row phase_margin_3sigma.
+
+Wake search that a port cannot move
+-----------------------------------
+
+To make the wake bench's search end away from mid-scale we first put a
+current into the core's N2 port. Up to 9.9 uA left code 16 at every corner
+(operating points of the extracted core at the search's trial codes, outside
+the repository), because both pair inputs sit on VREF while CAL is high and
+N2 is read after two stages of gain. The bench now draws about 0.44 uA from
+the first stage's mirror node ND through a 1.6 MOhm kit resistor, reached by
+its hierarchical name, which ends the search 8 or 9 codes from mid-scale
+(wake bench of the sign-off run).
+
+Timer node floating after an early power-down
+---------------------------------------------
+
+A wake-bench case whose enable falls 3 us after done, while the feedforward
+reset timer still runs, held the timer node H at 1.37 V through the
+following power-down on the signed-off leaf, and the supply drew 161 nA at
+tt and 50 uA against the 10 nA of power_down_current (wake bench at tt with
+the new case, before the fix). The floating H half-turned on its inverter.
+An NMOS from H to VSS, driven from inverted BIAS_EN, now holds H low in every
+power-down state. The three devices first went into the feedforward band,
+the widest of the core, which grew the core by 7 %, so they now have a band
+of their own. The case also made the wake deck 10 to 18 % slower, and the
+transient's step is now capped at 100 ns, which the clock edges override
+while the clock runs. No figure of the deck moved by more than 2 uV or 2 pA.
+
+Model's n1 capacitance by subtraction
+-------------------------------------
+
+The first AC measurement of n1's capacitance subtracted the current that
+VOUT's 1 F hold took from the current into n1. The result wandered from 160
+to 510 fF between 1 kHz and 1 MHz (model bench at tt), because the extracted
+Cm is 5 % above the leaf's and some current reached VOUT by a path that we
+did not find. Holding the far end of Rm as well leaves a resistive branch at
+n1, and the capacitance is then flat within 0.4 % over the band.

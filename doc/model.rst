@@ -70,7 +70,10 @@ $fatal. The model bench (scripts/model_bench.py) writes it from these runs:
        n1 against fb from 1 Hz, with VOUT and n2 held for AC, and the
        operating points at codes 16 and 15
    * - stage1_cap
-     - the extracted capacitors on n1 in the core's netlist
+     - the same run: an AC current into n1 with fb, n2, VOUT and the Rm-Cm
+       node held, the capacitance from the admittance between 10 kHz and
+       1 MHz. The sum of the extracted wiring capacitors on n1 is printed
+       beside it as stage1_wiring_cap (about 105 fF against 403 to 410 fF).
    * - gate_cap, divider_pole
      - the same run: the gate node's admittance, and the tap against VOUT
        with the core's input on it

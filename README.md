@@ -23,9 +23,9 @@ The error loop is a three-stage amplifier whose third stage is the PMOS pass dev
  lipreg_ctrl (clk, rst_n, en, keep) ──► hd buffers ──► TRIM[4:0], CAL, BIAS_EN, STROBE, DONE
 ```
 
-Switches drawn `o/o` open or change over with CAL. The second stage sinks from the gate node a current that falls as n1 rises, so it does not invert, and the gate node is loaded by a PMOS diode of two units of the pass device's own unit (W=4 um, L=0.2 um, 48 units in the pass device). Its resistance therefore follows the load, which keeps the gate pole above the crossover of the inner Miller loop. While CAL is high the Rm-Cm node is held at VREF, and a 48 uA pull-up with its own bias turns the second stage into the latch's preamplifier.
+Switches drawn `o/o` open or change over with CAL. The second stage sinks from the gate node a current that falls as n1 rises, so it does not invert, and the gate node is loaded by a PMOS diode of two units of the pass device's own unit (W=4 um, L=0.2 um, 48 units in the pass device). Its resistance therefore follows the load, which keeps the gate pole above the crossover of the inner Miller loop. The stage subtracts M5's current on n1 from a 12 uA bias and mirrors the rest 1:24 into the gate node. At light load the mirror's input carries about 0.1 uA, and a 218 kOhm res_high_po resistor (RC) from its input node to VSS sets that node's resistance there, so the inner loop's gain follows RC and the load rather than the threshold of one small device. Each mirror device has a source resistor of one res_high_po unit (24 in parallel under the output), which drops under 2 mV at light load and halves the mirror's spread at the largest sink, where it sets the output current limit. While CAL is high the Rm-Cm node is held at a level made in the core by an LVT diode that draws current only then, so VREF drives gates only, and a 48 uA pull-up with its own bias turns the second stage into the latch's preamplifier.
 
-The specification's load range starts at 50 uA. The loop stays stable with only the divider's 1 uA as load, with a no-load phase margin of at least 30.2 degrees on the extracted core over the corners and crossings (doc/crossings.rst), but the rows are held from 50 uA up, so 50 uA is the minimum load.
+The specification's load range starts at 50 uA. The loop stays stable with only the divider's 1 uA as load, with a no-load phase margin of at least 42.9 degrees on the extracted core over the corners and crossings (doc/crossings.rst) and at least 40.3 degrees over 30 mismatch samples at ss_cold and ff_hot, but the rows are held from 50 uA up, so 50 uA is the minimum load.
 
 ## Power-down and wake
 
@@ -37,7 +37,7 @@ The controller keeps the trim code of the last completed search in its own regis
 | en | high starts the sequence; low powers the regulator down at once, with no clock needed |
 | keep | sampled at enable: high with a valid code closes the loop at the kept code after the settle cycles, otherwise the enable searches |
 
-In power-down BIAS_EN is low, which turns the bias off and pulls the pass gate to VIN, and the trim lines hold the kept code. The clock may stop, and the code is kept while rst_n stays high. The system's 1 uA bias input still flows into its diode until the system turns it off. A wake (en with keep high and a valid code) takes 12 clock cycles to done, and VOUT is within 1 % 14.9 to 16.3 us after en at the three corners, at 50 uA and 2 mA (wake bench of the sign-off run below). A wake does not search again, so the kept code carries its temperature error, because the trim step rises about 13 % from 0 to 85 C. The rows trim_drift_warmed and trim_drift_cooled hold the error at the other end of the range for the mismatch samples, whose codes lie near mid-scale, and trim_step_drift holds the drift of a part at the trim's specified reach of 15 mV at the input (about 11 codes from mid-scale) to the 4.2 mV that the error budget leaves. A code at the end of the range (16 steps) would move 5.6 to 5.7 mV (end_code_drift_mv, printed by the trim_drift bench of the same run), so where the die may have changed temperature by much and the offset may lie beyond the specified reach, an enable with keep low searches again.
+In power-down BIAS_EN is low, which turns the bias off, pulls the pass gate to VIN and holds the feedforward leaf's reset-timer node low, also when en falls while that timer still runs, and the trim lines hold the kept code. The clock may stop, and the code is kept while rst_n stays high. The system's 1 uA bias input still flows into its diode until the system turns it off. A wake (en with keep high and a valid code) takes 12 clock cycles to done, and VOUT is within 1 % 15.2 to 16.4 us after en at the three corners, at 50 uA and 2 mA (wake bench of the sign-off run below). The wake bench's search ends 8 or 9 codes from mid-scale, the code after reset, through a resistor that the bench puts on the first stage's mirror node, so a lost code would show. A wake does not search again, so the kept code carries its temperature error, because the trim step rises about 13 % from 0 to 85 C. The rows trim_drift_warmed and trim_drift_cooled hold the error at the other end of the range for the mismatch samples, whose codes lie near mid-scale, and trim_step_drift holds the drift of a part at the trim's specified reach of 15 mV at the input (about 11 codes from mid-scale) to the 4.2 mV that the error budget leaves. A code at the end of the range (16 steps) would move 5.6 to 5.7 mV (end_code_drift_mv, printed by the trim_drift bench of the same run), so where the die may have changed temperature by much and the offset may lie beyond the specified reach, an enable with keep low searches again.
 
 ## Controller, model and flow
 
@@ -47,56 +47,70 @@ The model follows the loop's equations, and every parameter comes from a block r
 
 ## Results
 
-The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench, and the pass device, divider, latch and kit buffers as schematics with junction areas. signoff labels the rows of the first table "on the schematic" because those blocks are not drawn. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low), and rows with samples use 10 fixed-seed mismatch samples. Both runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own. The core's run has zero DRC errors and an LVS match, and the core is 43,920 um2. Stretch rows gate nothing: quiescent current misses 15 uA (25.9 to 28.5 uA) and phase margin misses 60 degrees at ff_hot and 50 uA (56.1 degrees). The phase margin with mismatch at ff_hot and 50 uA comes within 0.8 degrees of its 45-degree limit in one sample. On 8 cores the regulator's run took 16 minutes (116 CPU minutes), and `.ci/run` on a clean clone 16 minutes in all.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml` and `signoff run signoff/lipreg_erramp.toml` of this revision. The error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm) is simulated as extracted from its layout in every bench. The pass device, divider and latch are schematics whose hand-written and xschem devices carry junction areas, and the kit buffers are the kit's own cell netlists, which give W and L only, with no junction areas and no wire or pin capacitance. The top and the closed-loop benches add 10 to 20 fF of wire load on each control line, on n2 and on FBDIV. signoff labels the rows of the first table "on the schematic" because those blocks are not drawn. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The whole-circuit benches drive VREF through 200 kOhm. Rows with samples use 10 or 30 fixed-seed mismatch samples, and the rows marked "mean and three sigma" or "mean less three sigma" are judged on the statistic of their 30 samples. Both runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own. The core's run has zero DRC errors and an LVS match, and the core is 50,467 um2.
+
+The light-load margin holds at yield level: at 50 uA the phase margin of 30 samples is at least 63.9 degrees, and mean less three sigma is 59.8 degrees at ss_cold and 60.8 at ff_hot, with the gain margin at 15.7 dB or more. With the output shorted through 1 Ohm the loop holds 3.52 to 5.57 mA. Stretch rows gate nothing:
+
+- Quiescent current misses 15 uA (22.9 to 25.1 uA over 10 samples at tt). Three attempts are recorded in doc/failures.rst. The first stage, the feedforward amplifier, the references and the divider take about 10 uA, and the second stage needs about 12 uA to sink the gate current of 2 mA at ss_cold with a current limit above 3 mA.
+- The 60-degree margin is met at every corner and load without mismatch (66.0 degrees at worst, ff_hot and 50 uA). The aim of 60 degrees at mean less three sigma is missed by 0.2 degrees at ss_cold. M9's threshold still carries part of node C's conductance there.
+- The drift at the trim's specified reach is 4.19 mV at worst against 4.2 mV over 30 samples, and mean and three sigma reach 4.21 mV.
+
+The calibration rows (cal_error, cal_error_reenable, cal_code_repeat, regulation_mismatch) run 10 samples, because the trim bench takes about two minutes a sample and 30 samples at three corners would double CI's time. The calibration over 1000 offset draws per corner is the model's record (doc/model_records.rst). On 8 cores, with other work on the machine, the regulator's run took 22 minutes (133 CPU minutes).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT after enable and calibration, 1 mA, typical corner | at least 1.188, at most 1.212 | 1.2009 | V | tt iload=1m | 1.2009 | 1.2009 | met on the schematic |
-| VOUT after enable and calibration, 50 uA and 2 mA | at least 1.188, at most 1.212 | 1.2065 | V | ff_hot iload=50u | 1.198 | 1.2065 | met on the schematic |
-| Enable to VOUT within 1 % with calibration done | at most 100 | 36.49 | us | ss_cold iload=2m | 35.138 | 36.49 | met on the schematic |
-| Quiescent current at no load | at most 35 | 28.461 | uA | tt sample 8 | 25.911 | 28.461 | met on the schematic |
-| Quiescent current at no load (stretch) | at most 15 | 28.461 | uA | tt sample 8 | 25.911 | 28.461 | missed on the schematic (stretch) |
-| Loop phase margin at 50 uA, 1 mA and 2 mA | at least 45 | 56.052 | deg | ff_hot iload=50u | 56.052 | 92.745 | met on the schematic |
-| Loop gain margin at 50 uA, 1 mA and 2 mA | at least 10 | 14.537 | dB | ff_hot iload=50u | 14.537 | 39.198 | met on the schematic |
-| Loop phase margin (stretch) | at least 60 | 56.052 | deg | ff_hot iload=50u | 56.052 | 92.745 | missed on the schematic (stretch) |
-| VOUT error after calibration at 1 mA, with mismatch | at least -10, at most 10 | -3.005 | mV | ss_cold iload=1m sample 8 | -3.005 | 2.332 | met on the schematic |
-| VOUT error before trim at 1 mA, with mismatch (reported) | no limit | -3.983 | mV | tt iload=1m sample 1 | -4.269 | 5.105 | measured on the schematic (stretch) |
-| Trim reach at the first-stage input, each way from mid-scale | at least 15 | 20.374 | mV | ss_cold | 20.374 | 23.408 | met on the schematic |
-| Supply rejection at 10 kHz, 1 mA | at least 36 | 53.06 | dB | ss_cold iload=1m | 53.06 | 56.613 | met on the schematic |
-| Load step 50 uA to 1 mA in 5 us, undershoot | at most 150 | 11.693 | mV | ff_hot | 8.558 | 11.693 | met on the schematic |
-| Load step 1 mA to 50 uA in 5 us, overshoot | at most 150 | 7.484 | mV | ss_cold | 5.581 | 7.484 | met on the schematic |
-| Load-step undershoot, real-number model against transistors | at most 20 | 9.7215 | % | tt | 4.7002 | 9.7215 | met on the schematic |
+| VOUT after enable and calibration, 1 mA, typical corner | at least 1.188, at most 1.212 | 1.1997 | V | tt iload=1m | 1.1997 | 1.1997 | met on the schematic |
+| VOUT after enable and calibration, 50 uA and 2 mA | at least 1.188, at most 1.212 | 1.2037 | V | ff_hot iload=50u | 1.1984 | 1.2037 | met on the schematic |
+| Enable to VOUT within 1 % with calibration done | at most 100 | 36.454 | us | ss_cold iload=2m | 35.364 | 36.454 | met on the schematic |
+| Quiescent current at no load | at most 35 | 25.116 | uA | tt sample 7 | 22.928 | 25.116 | met on the schematic |
+| Quiescent current at no load (stretch) | at most 15 | 25.116 | uA | tt sample 7 | 22.928 | 25.116 | missed on the schematic (stretch) |
+| Loop phase margin at 50 uA, 1 mA and 2 mA | at least 45 | 65.972 | deg | ff_hot iload=50u | 65.972 | 84.444 | met on the schematic |
+| Loop gain margin at 50 uA, 1 mA and 2 mA | at least 10 | 18.16 | dB | ff_hot iload=50u | 18.16 | 27.685 | met on the schematic |
+| Loop phase margin (stretch) | at least 60 | 65.972 | deg | ff_hot iload=50u | 65.972 | 84.444 | met on the schematic (stretch) |
+| VOUT error after calibration at 1 mA, with mismatch | at least -10, at most 10 | 2.181 | mV | ff_hot iload=1m sample 4 | -1.188 | 2.181 | met on the schematic |
+| VOUT error before trim at 1 mA, with mismatch (reported) | no limit | -2.675 | mV | tt iload=1m sample 1 | -6.243 | 3.636 | measured on the schematic (stretch) |
+| Trim reach at the first-stage input, each way from mid-scale | at least 15 | 20.354 | mV | ss_cold | 20.354 | 23.479 | met on the schematic |
+| Supply rejection at 10 kHz, 1 mA | at least 36 | 58.333 | dB | ss_cold iload=1m | 58.333 | 65.27 | met on the schematic |
+| Load step 50 uA to 1 mA in 5 us, undershoot | at most 150 | 6.874 | mV | ff_hot | 5.851 | 6.874 | met on the schematic |
+| Load step 1 mA to 50 uA in 5 us, overshoot | at most 150 | 7.551 | mV | ff_hot | 6.804 | 7.551 | met on the schematic |
+| Load-step undershoot, real-number model against transistors | at most 20 | 10.285 | % | tt | 7.0748 | 10.285 | met on the schematic |
 | Self-checking controller bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Routed controller, DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller setup slack, slow and fast corners, 5 % derate | at least 0 | 296.05 | ns | tt | 296.05 | 296.05 | met |
 | Controller hold slack, slow and fast corners, 5 % derate | at least 0 | 0.2305 | ns | tt | 0.2305 | 0.2305 | met |
-| VOUT error at 85 C with the code found at 0 C, 1 mA, with mismatch | at least -10, at most 10 | 2.2871 | mV | tt sample 7 | -1.3264 | 2.2871 | met on the schematic |
-| VOUT error at 0 C with the code found at 85 C, 1 mA, with mismatch | at least -10, at most 10 | -1.796 | mV | tt sample 9 | -1.796 | 0.36586 | met on the schematic |
-| VOUT change from 0 to 85 C with a kept code that cancels 15 mV at the input | at least -4.2, at most 4.2 | 4.0438 | mV | tt sample 4 | 3.7696 | 4.0438 | met on the schematic |
-| First-stage tail, drain-source voltage beyond saturation, 0.6 V input common mode | at least 0 | 243.45 | mV | ss_cold | 243.45 | 243.45 | met on the schematic |
-| Loop phase margin at 50 uA with mismatch, slow and fast corners | at least 45 | 45.738 | deg | ff_hot iload=50u sample 2 | 45.738 | 77.709 | met on the schematic |
-| VOUT error at 1 mA after a 1 us disable at 50 uA and a new search, with mismatch | at least -10, at most 10 | -3.004 | mV | ss_cold iload=1m sample 8 | -3.004 | 2.894 | met on the schematic |
-| VOUT after enable and calibration, 50 uA and 2 mA, fast corner with mismatch | at least 1.188, at most 1.212 | 1.2075 | V | ff_hot iload=50u sample 9 | 1.1936 | 1.2075 | met on the schematic |
-| Supply current in power-down, clock stopped, code kept, 50 uA load | at most 10 | 1.0026 | nA | tt iload=50u | 1.0026 | 1.0026 | met on the schematic |
-| Supply current in power-down, analog blocks and buffers, fast hot corner, 50 uA load | at most 400 | 79.341 | nA | ff_hot iload=50u | 79.341 | 79.341 | met on the schematic |
+| VOUT error at 85 C with the code found at 0 C, 1 mA, with mismatch | at least -10, at most 10 | -2.195 | mV | tt sample 29 | -2.195 | 1.9355 | met on the schematic |
+| VOUT error at 0 C with the code found at 85 C, 1 mA, with mismatch | at least -10, at most 10 | -2.2986 | mV | tt sample 10 | -2.2986 | 1.7593 | met on the schematic |
+| VOUT change from 0 to 85 C with a kept code that cancels 15 mV at the input | at least -4.2, at most 4.2 | 4.1937 | mV | tt sample 30 | 3.8012 | 4.1937 | met on the schematic |
+| VOUT error at 85 C with the code found at 0 C, 1 mA, mean and three sigma of 30 samples | at least -10, at most 10 | -3.4262 | mV | tt, 3sigma of 30 samples | -3.4262 | 2.9611 | met on the schematic |
+| VOUT error at 0 C with the code found at 85 C, 1 mA, mean and three sigma of 30 samples | at least -10, at most 10 | -3.4957 | mV | tt, 3sigma of 30 samples | -3.4957 | 2.8594 | met on the schematic |
+| VOUT change from 0 to 85 C with a kept code that cancels 15 mV at the input, mean and three sigma of 30 samples | at least -4.2, at most 4.2 | 4.2132 | mV | tt, 3sigma of 30 samples | 3.661 | 4.2132 | missed on the schematic (stretch) |
+| Quiescent current at no load, typical corner, mean and three sigma of 30 samples | at most 35 | 26.159 | uA | tt, 3sigma of 30 samples | 21.873 | 26.159 | met on the schematic |
+| First-stage tail, drain-source voltage beyond saturation, 0.6 V input common mode | at least 0 | 243.9 | mV | ss_cold | 243.9 | 243.9 | met on the schematic |
+| Loop phase margin at 50 uA with mismatch, slow and fast corners | at least 45 | 63.914 | deg | ff_hot iload=50u sample 27 | 63.914 | 75.005 | met on the schematic |
+| Loop phase margin at 50 uA, mean less three sigma of 30 samples, slow and fast corners | at least 45 | 59.794 | deg | ss_cold iload=50u, 3sigma of 30 samples | 59.794 | 75.566 | met on the schematic |
+| Loop gain margin at 50 uA, mean less three sigma of 30 samples, slow and fast corners | at least 10 | 15.732 | dB | ss_cold iload=50u, 3sigma of 30 samples | 15.732 | 22.641 | met on the schematic |
+| Loop phase margin at 50 uA, mean less three sigma of 30 samples, aim of 60 degrees | at least 60 | 59.794 | deg | ss_cold iload=50u, 3sigma of 30 samples | 59.794 | 75.566 | missed on the schematic (stretch) |
+| Loop phase margin with the divider's 1 uA as the only load, with mismatch (reported) | no limit | 48.061 | deg | ss_cold iload=50u sample 1 | 40.325 | 51.929 | measured on the schematic (stretch) |
+| Loop gain at 1 Hz, 50 uA, 1 mA and 2 mA (reported) | no limit | 81.869 | dB | tt iload=50u | 57.648 | 82.966 | measured on the schematic (stretch) |
+| Loop unity-gain frequency, 50 uA, 1 mA and 2 mA (reported) | no limit | 3207.6 | kHz | tt iload=50u | 2931.6 | 7866 | measured on the schematic (stretch) |
+| VOUT error at 1 mA after a 1 us disable at 50 uA and a new search, with mismatch | at least -10, at most 10 | 2.181 | mV | ff_hot iload=1m sample 4 | -1.187 | 2.181 | met on the schematic |
+| Trim code of the search after a 1 us disable at 50 uA, change against the first search, with mismatch | at least 0, at most 0 | 0 |  | tt iload=1m sample 1 | 0 | 0 | met on the schematic |
+| VOUT after enable and calibration, 50 uA and 2 mA, fast corner with mismatch | at least 1.188, at most 1.212 | 1.2043 | V | ff_hot iload=50u sample 4 | 1.1971 | 1.2043 | met on the schematic |
+| Supply current in power-down, clock stopped, code kept, 50 uA load | at most 10 | 1.8165 | nA | tt iload=50u | 1.8165 | 1.8165 | met on the schematic |
+| Supply current in power-down, analog blocks and buffers, fast hot corner, 50 uA load | at most 400 | 153.09 | nA | ff_hot iload=50u | 153.09 | 153.09 | met on the schematic |
 | Controller leakage in power-down, routed netlist, fast hot Liberty | at most 1.6 | 1.1231 | uA | tt | 1.1231 | 1.1231 | met |
-| Wake with keep high and a kept code to VOUT within 1 %, 50 uA and 2 mA | at most 20 | 16.301 | us | ss_cold iload=2m | 14.932 | 16.301 | met on the schematic |
+| Wake with keep high and a kept code to VOUT within 1 %, 50 uA and 2 mA | at most 20 | 16.406 | us | ss_cold iload=2m | 15.15 | 16.406 | met on the schematic |
+| Trim code found by the wake bench's search, distance from mid-scale | at least 4 | 8 |  | ss_cold iload=50u | 8 | 9 | met on the schematic |
 | Trim code in power-down and after a wake, changes against the searched code | at most 0 | 0 |  | tt iload=50u | 0 | 0 | met on the schematic |
-| VOUT after a wake against VOUT after the search, same load | at least -0.5, at most 0.5 | -0.006 | mV | ss_cold iload=2m | -0.006 | 0 | met on the schematic |
-| Output noise, 10 Hz to 100 kHz, 1 mA, from .noise of the closed loop (reported) | no limit | 64.11 | uV | tt iload=1m | 64.11 | 67.599 | measured on the schematic (stretch) |
+| VOUT after a wake against VOUT after the search, same load | at least -0.5, at most 0.5 | -0.003 | mV | ss_cold iload=2m | -0.003 | -0.002 | met on the schematic |
+| Output current limit, output shorted through 1 Ohm | at least 3, at most 10 | 3.5203 | mA | ss_cold sample 16 | 3.5203 | 5.5691 | met on the schematic |
+| Output current limit, output shorted through 1 Ohm, mean and three sigma of 30 samples | at least 3, at most 10 | 3.4872 | mA | ss_cold, 3sigma of 30 samples | 3.4872 | 5.918 | met on the schematic |
+| Output noise, 10 Hz to 100 kHz, 1 mA, from .noise of the closed loop (reported) | no limit | 62.997 | uV | tt iload=1m | 62.561 | 66.631 | measured on the schematic (stretch) |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trim reach at the error amplifier's input, each way from mid-scale, extracted core alone | at least 15 | 20.374 | mV | ss_cold | 20.374 | 23.408 | met |
-
-The model's row was run alone with `signoff sim signoff/lipreg.toml model` at the three corners. The model and the transistors take the same 50 uA to 1 mA step with 5 us edges, the core extracted:
-
-| Corner | Transistors (mV) | Model (mV) | Error (%) |
-|---|---|---|---|
-| tt | 8.56 | 9.39 | 9.7 |
-| ss_cold | 9.77 | 10.40 | 6.4 |
-| ff_hot | 11.69 | 11.14 | 4.7 |
+| Trim reach at the error amplifier's input, each way from mid-scale, extracted core alone | at least 15 | 20.354 | mV | ss_cold | 20.354 | 23.479 | met |
 
 ![Layout of the error amplifier core](doc/lipreg_erramp_layout.png)
 

@@ -319,7 +319,9 @@ Limits of use
   doc/crossings.rst),
   but every row is held from 50 uA up.
 - VREF may come through up to 200 kOhm. It drives gates only, and the Rm-Cm
-  node is held from the core's own level during calibration.
+  node is held from the core's own level during calibration. Against 1 kOhm
+  the error after calibration moves by 0.007 mV at most over 30 samples
+  (trim bench at the three corners).
 - A wake with a kept code does not search again. The trim step rises about
   13 % from 0 to 85 C, so a part whose offset lies beyond the specified trim
   reach of ±15 mV at the input should enable with keep low after a large

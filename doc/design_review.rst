@@ -300,7 +300,10 @@ another run.
        cal_error, cal_error_reenable and cal_code_repeat
      - RM 0.611 to 0.720 V during the search after the re-enable. Error after
        calibration -1.2 to +2.2 mV and after the re-enable the same to
-       0.01 mV.
+       0.01 mV. With VREF through 1 kOhm the same 30 samples end on the same
+       codes, and both errors move by 0.007 mV at most (`signoff sim
+       signoff/lipreg.toml trim --at rref_ohm=1k`). With RM held at VREF it
+       sagged to 0.41 to 0.59 V (doc/failures.rst).
    * - 22. Every wake run searched code 16, the reset code, so the wake rows
        could not see a lost code.
      - moderate
@@ -348,13 +351,23 @@ another run.
    * - 26. Two searches of one part ended one code apart in 3 of 10 samples
        at ff_hot.
      - moderate
-     - The term that moved the decision was not isolated in a run of its
-       own. With the second stage of finding 20 and RM held from LEVEL,
-       both searches end on the same code in every sample run. The trim bench prints both
-       codes, and the row cal_code_repeat holds their change at zero.
+     - While CAL is high the second stage is the latch's preamplifier, with a
+       gain of about 70 from n1 to n2. In the signed-off layout the pull-up's
+       drain P, which follows n2, ran on the track next to n1 (7.7 fF of
+       coupling), and the preamplifier oscillated whenever a trial landed near
+       the trip point, so the latch sampled a phase that differed between the
+       two searches. In this layout P's track lies three tracks from n1, with
+       0.05 fF of coupling in the extraction, and the layout script says to
+       keep it there. The hold level, VOUT, the half-step source, the settle
+       time and the DAC's major carry did not move the decision. The trim
+       bench prints both codes, and the row cal_code_repeat holds their
+       change at zero.
      - trim bench at every corner with 10 samples
      - The same code in all 30 samples. Error after calibration -1.2 to
-       +2.2 mV, within the aim of 2 mV except one sample at ff_hot.
+       +2.2 mV, within the aim of 2 mV except one sample at ff_hot. On the
+       signed-off layout, removing the 7.7 fF alone from the extracted
+       netlist stopped the oscillation (ff_hot, sample 6, probe run outside
+       the repository).
    * - 27. The output current limits itself at about twice full load,
        unstated and untested.
      - moderate

@@ -585,3 +585,27 @@ to 510 fF between 1 kHz and 1 MHz (model bench at tt), because the extracted
 Cm is 5 % above the leaf's and some current reached VOUT by a path that we
 did not find. Holding the far end of Rm as well leaves a resistive branch at
 n1, and the capacitance is then flat within 0.4 % over the band.
+
+Calibration preamplifier oscillating on its own layout
+------------------------------------------------------
+
+At ff_hot two searches of one part ended one code apart in 3 of 10 samples
+(trim bench of the signed-off revision). While CAL is high the second stage
+is the latch's preamplifier, with a gain of about 70 from n1 to n2, and the
+pull-up's drain P, which follows n2, ran on the metal-3 track next to n1
+with 7.7 fF of coupling. That positive feedback made n2 swing from 0.2 to
+1.84 V with a period of about 1.25 us whenever a trial landed near the trip
+point, and the latch took whatever phase the strobe met. Removing that one
+capacitor from the extracted netlist stopped it (probe of sample 6, outside
+the repository). In the redrawn stage-2 band P's track lies three tracks
+from n1 (0.05 fF), and the two searches agree in every sample of the sign-off
+run. The row cal_code_repeat guards it.
+
+VREF through 200 kOhm with RM held at VREF
+------------------------------------------
+
+With RM held at VREF and VREF through 200 kOhm, RM sat at 0.41 to 0.59 V
+during the search after a re-enable, and at ff_hot sample 2 the second
+search moved one code, from -1.5 to +1.6 mV of error (trim bench on the
+signed-off revision with rref at 200 kOhm, two samples). RM is now held at
+LEVEL, made in the comp leaf while CAL is high.

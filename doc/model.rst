@@ -25,7 +25,7 @@ Ports
    * - cal
      - input logic
      - calibration: gate at VIN and isolated, fb from VREF, Miller branch
-       open at n1 with its Rm-Cm node at VREF, n2 pull-up on
+       open at n1 with its Rm-Cm node held, n2 pull-up on
    * - strobe
      - input logic
      - latch clock, decision on its rising edge
@@ -102,6 +102,9 @@ Limits
 - During CAL, n2 is the pull-up against the sink through the sink's output
   conductance, so the decision is exact and the preamplifier's delay is not
   modelled.
+- During CAL the model holds the Rm-Cm node at VREF. The core holds it at
+  its own level LEVEL, an LVT diode's voltage, which the trim bench reads at
+  0.61 to 0.72 V during a search over the three corners.
 - The feedforward sink is linear in its input and cannot source current.
 - The Av* pair has no offset, and the divider and load have no mismatch.
 

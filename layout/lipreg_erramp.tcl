@@ -612,6 +612,10 @@ end_band 0.6 {stage2.C}
 # At 50 uA each 10 fF on C costs about 2.5 degrees of phase margin in the
 # inner loop. XPS is three W=2 units: one of W=6 would raise the channel
 # above XM5, and fingers of L=0.15 take alternating gate contacts.
+# While CAL is high this stage is the latch's preamplifier, and P and N2
+# swing in phase with N1 at a gain of about 70. A few fF from either onto
+# N1 makes it oscillate near the trip point, so P's track must stay away
+# from N1's (three tracks apart here, 0.05 fF in the extraction).
 band
 foreach name {XIB XM9 XM5 XM10 XPS XCIP XCIN} { place stage2 $name }
 end_band 0.6 {stage2.C - VSS N2}

@@ -325,8 +325,9 @@ another run.
        the kit cells carry W and L only.
      - loop, step, psrr and noise benches
      - On the signed-off second stage the loads moved the margin at ff_hot
-       and 50 uA from 56.05 to 55.56 degrees (loop bench, no mismatch). The
-       sign-off run includes them.
+       and 50 uA from 56.05 to 55.56 degrees (`signoff sim
+       signoff/lipreg.toml loop --corner ff_hot --at iload=50u --samples 0`).
+       The sign-off run includes them.
    * - 24. The model's n1 capacitance was the 104 fF sum of the extracted
        wiring capacitors.
      - moderate
@@ -347,7 +348,9 @@ another run.
        runs, then 42 us of power-down and a last wake, at every corner
      - The power-down current after it is 1.8 nA at tt and 153 nA at ff_hot,
        and the following wake reaches 1 % in 15.2 to 16.4 us at its kept code.
-       The old leaf held H at 1.37 V and drew 161 nA at tt in the same case.
+       The old leaf held H at 1.37 V and drew 161 nA at tt in the same case
+       (`signoff sim signoff/lipreg.toml wake --corner tt --samples 0` with
+       the new case on the signed-off leaf).
    * - 26. Two searches of one part ended one code apart in 3 of 10 samples
        at ff_hot.
      - moderate

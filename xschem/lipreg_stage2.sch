@@ -13,16 +13,16 @@ T {M5 on N1 takes part of Ib
 M9 and M10 sink the rest x24 from N2
 M5 lvt sets N1 about 0.15 V lower
 for drain headroom in the pair
-M5 W=3 holds N1 there at 12 uA} 300 -120 0 0 0.25 0.25 {}
+M5 W=3 holds N1 there at about 10 uA} 300 -120 0 0 0.25 0.25 {}
 T {gate sink falls as N1 rises
 so the stage is non-inverting
-about 200 uA at most, so the output
-limits near 4.5 mA at ss, 0 C
+about 180 uA at most, so the output
+limits near 4 mA at ss, 0 C
 RC sets C's resistance at light load,
 where M9 carries 0.1 uA in weak inversion,
 so the inner loop's gain follows RC and the
-load, not M9's threshold or the replica's
-RC takes 3 uA at full sink, from Ib} 860 -120 0 0 0.25 0.25 {}
+load more than M9's threshold
+RC takes about 4 uA at full sink, from Ib} 860 -120 0 0 0.25 0.25 {}
 T {CAL LOAD} 1000 -880 0 0 0.4 0.4 {}
 T {PU 12 x 4 uA = 48 uA on N2 while CAL is high
 between the gate sinks at 1 mA (44 uA at ff_hot,
@@ -308,7 +308,7 @@ mult=1}
 C {devices/lab_pin.sym} 700 -330 0 1 {name=l22 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {RC: 16-stripe snake of 20 um,
+T {RC: 12-stripe snake of 20 um,
 L as Magic extracts it} 720 -360 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 800 -230 0 0 {name=l25 sig_type=std_logic lab=S9}
 C {devices/lab_pin.sym} 800 -260 0 0 {name=l26 sig_type=std_logic lab=VSS}

@@ -11,7 +11,7 @@ xcore vin 0 vref fbdiv ibias high low low low low low high vout n2 lipreg_erramp
 vbreak n2 n2p dc 0 ac {vinject}
 iinject 0 n2p dc 0 ac {iinject}
 xpass vin 0 vout n2p low high lipreg_pass
-xdiv vout fbdiv 0 lipreg_divider
+xdiv vout fbdiv pgtap 0 lipreg_divider
 xlatch vin 0 n2 low low cmp lipreg_latch
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 

@@ -5,7 +5,7 @@
 .temp 27
 
 * DIVIDER AND LOAD
-xdut vout fb vss lipreg_divider
+xdut vout fb pgtap vss lipreg_divider
 cfb fb vss 50f
 vout vout 0 dc 1.2 ac 1
 vgnd vss 0 0
@@ -24,10 +24,12 @@ set num_threads=1
 op
 let ratio = v(fb)/v(vout)
 let ratio_error_ppm = (ratio - 0.5)*1e6
+let pgtap_ratio = v(pgtap)/v(vout)
+let pgtap_error_ppm = (pgtap_ratio - 14/26)*1e6
 let divider_ua = -i(vout)*1e6
 let total_mohm = -v(vout)/i(vout)*1e-6
 let sheet_ohm_sq = (1/i(vshort) - 1/i(vlong))/100*1.41
-print ratio ratio_error_ppm divider_ua total_mohm sheet_ohm_sq
+print ratio ratio_error_ppm pgtap_ratio pgtap_error_ppm divider_ua total_mohm sheet_ohm_sq
 
 * AC FROM VOUT TO FB
 ac dec 100 1k 100meg

@@ -19,7 +19,7 @@ vlsb t0 0 {vdd * (1 - msb)}
 
 xcore vin 0 vref fbdiv ibias high low t0 t0 t0 t0 t4 vout n2 lipreg_erramp
 xpass vin 0 vout n2 low high lipreg_pass
-xdiv vout fbdiv 0 lipreg_divider
+xdiv vout fbdiv pgtap 0 lipreg_divider
 xlatch vin 0 n2 low low cmp lipreg_latch
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 iload vout 0 {iload}

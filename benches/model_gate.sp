@@ -8,7 +8,7 @@ xpass vin 0 vout gate 0 high lipreg_pass
 
 * DIVIDER AND LOAD CAPACITOR
 vdivider divider 0 {vout_level}
-xdiv divider divider_tap 0 lipreg_divider
+xdiv divider divider_tap divider_pgtap 0 lipreg_divider
 vcap cap 0 dc 0 ac 1
 xcload cap 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 

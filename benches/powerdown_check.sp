@@ -48,7 +48,7 @@ xs2 vin_stage2 0 n1 n2 pb cal lipreg_stage2
 xff vin_ffwd 0 vref fb vout pb cal bias_en lipreg_ffwd
 xcm vin_comp 0 vout n1 cal pb lipreg_comp
 xpass vin_pass 0 vout n2 cal bias_en lipreg_pass
-xdiv vout fbdiv 0 lipreg_divider
+xdiv vout fbdiv pgtap 0 lipreg_divider
 xlatch vin_latch 0 n2 strobe cal cmp lipreg_latch
 * about 24 kOhm, the 50 uA load at 1.2 V
 xload vout 0 0 sky130_fd_pr__res_high_po W=0.69 L=52

@@ -28,7 +28,7 @@ rt0 t0_source t0 1k
 
 xcore vin 0 vref fbdiv ibias high cal t0 t1 t2 t3 t4 vout n2 lipreg_erramp
 xpass vin 0 vout n2 cal high lipreg_pass
-xdiv vout fbdiv 0 lipreg_divider
+xdiv vout fbdiv pgtap 0 lipreg_divider
 xlatch vin 0 n2 0 cal cmp lipreg_latch
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 * A resistive load lets VOUT rest at 0 V in the CAL operating points, as in

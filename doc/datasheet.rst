@@ -45,11 +45,12 @@ Features:
    the right, VOUT's strap above and VIN's below (``make layout-png``).
 
 .. figure:: lipreg_divider_layout.png
-   :width: 10 %
+   :width: 25 %
 
-   Layout of the divider: 8 + 8 res_high_po units of W=1.41 um, L=210 um,
-   interleaved about the centre with a dummy at each end
-   (``make layout-png``).
+   Layout of the divider: 13 + 13 res_high_po units of W=1.41 um,
+   L=129.23 um, interleaved about the unit between PGTAP and FB, with two
+   dummies inside the row and one at each end; FB leaves at the bottom,
+   VOUT, PGTAP and VSS at the top (``make layout-png``).
 
 .. figure:: lipreg_latch_layout.png
    :width: 60 %

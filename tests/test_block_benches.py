@@ -90,31 +90,36 @@ def test_pass_ratio_out_of_sweep_prints_none(tmp_path):
 
 
 # DIVIDER
-# Two resistors of known ratio and one capacitor at the tap.
-def divider(upper, lower):
+# Three resistors of known ratios and one capacitor at FB.
+def divider(upper, middle, lower):
     return "\n".join([
-        ".subckt lipreg_divider VOUT FB VSS",
-        "rupper VOUT FB %g" % upper,
+        ".subckt lipreg_divider VOUT FB PGTAP VSS",
+        "rupper VOUT PGTAP %g" % upper,
+        "rmiddle PGTAP FB %g" % middle,
         "rlower FB VSS %g" % lower,
         "ctap FB VSS 100f",
         ".ends",
     ])
 
 
-@pytest.mark.parametrize("upper, lower", [(401e3, 399e3), (399e3, 401e3)])
-def test_divider_ratio_known(tmp_path, upper, lower):
-    result, figures = run_bench(tmp_path, "divider_ratio.sp", divider(upper, lower))
-    expected = (lower / (upper + lower) / 0.5 - 1) * 100
+@pytest.mark.parametrize("upper, middle, lower", [(361e3, 30e3, 389e3), (359e3, 31e3, 390e3)])
+def test_divider_ratio_known(tmp_path, upper, middle, lower):
+    result, figures = run_bench(tmp_path, "divider_ratio.sp", divider(upper, middle, lower))
+    total = upper + middle + lower
+    expected = (lower / total / 0.5 - 1) * 100
     assert figures["ratio_error_pct"] == [pytest.approx(expected, abs=0.002)], result.stdout[-2000:]
+    expected = ((middle + lower) / total / (14 / 26) - 1) * 100
+    assert figures["pgtap_error_pct"] == [pytest.approx(expected, abs=0.002)]
     # the bench's 100 Ohm source is in series with the divider
-    assert figures["divider_ua"] == [pytest.approx(1.2 / (upper + lower + 100) * 1e6, rel=1e-3)]
+    assert figures["divider_ua"] == [pytest.approx(1.2 / (total + 100) * 1e6, rel=1e-3)]
     # the stand-in's 100 fF and the bench's 50 fF on FB
-    pole = 1 / (2 * math.pi * (upper * lower / (upper + lower)) * 150e-15) * 1e-6
+    pole = 1 / (2 * math.pi * (lower * (upper + middle) / total) * 150e-15) * 1e-6
     assert figures["tap_pole_mhz"] == [pytest.approx(pole, rel=0.02)]
 
 
 @pytest.mark.parametrize("bench", ["latch_offset.sp", "pass_ratio.sp", "divider_ratio.sp"])
 def test_missing_block_prints_no_figure(tmp_path, bench):
-    figure = {"latch_offset.sp": "offset_mv", "pass_ratio.sp": "ratio", "divider_ratio.sp": "ratio_error_pct"}[bench]
+    names = {"latch_offset.sp": ["offset_mv"], "pass_ratio.sp": ["ratio"],
+             "divider_ratio.sp": ["ratio_error_pct", "pgtap_error_pct"]}[bench]
     result, figures = run_bench(tmp_path, bench, "")
-    assert figure not in figures
+    assert not set(names) & set(figures)

@@ -7,7 +7,7 @@ vhigh high_source 0 {vdd}
 rhigh high_source high 1k
 rlow low 0 1k
 
-xcore vin 0 vref fbdiv ibias high low low low low low high vout n2 lipreg_erramp
+xcore vin 0 vref fbdiv ibias high low low low low low high vout n2 nb lipreg_erramp
 vbreak n2 n2p dc 0 ac {vinject}
 iinject 0 n2p dc 0 ac {iinject}
 xpass vin 0 vout n2p low high lipreg_pass

@@ -17,7 +17,7 @@ rlow low 0 1k
 vmsb t4 0 {vdd * msb}
 vlsb t0 0 {vdd * (1 - msb)}
 
-xcore vin 0 vref fbdiv ibias high low t0 t0 t0 t0 t4 vout n2 lipreg_erramp
+xcore vin 0 vref fbdiv ibias high low t0 t0 t0 t0 t4 vout n2 nb lipreg_erramp
 xpass vin 0 vout n2 low high lipreg_pass
 xdiv vout fbdiv pgtap 0 lipreg_divider
 xlatch vin 0 n2 low low cmp lipreg_latch

@@ -7,7 +7,7 @@ vbias_supply bias_supply 0 {vdd}
 vhigh high 0 {vdd}
 
 .subckt span_loop VIN VREF IBIAS HIGH T4 T3 T2 T1 T0 VOUT
-xcore VIN 0 VREF FBDIV IBIAS HIGH 0 T0 T1 T2 T3 T4 VOUT N2 lipreg_erramp
+xcore VIN 0 VREF FBDIV IBIAS HIGH 0 T0 T1 T2 T3 T4 VOUT N2 NB lipreg_erramp
 xpass VIN 0 VOUT N2 0 HIGH lipreg_pass
 xdiv VOUT FBDIV PGTAP 0 lipreg_divider
 xcload VOUT 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100

@@ -26,7 +26,7 @@ rt1 t1_source t1 1k
 vt0 t0_source 0 {b0*vdd}
 rt0 t0_source t0 1k
 
-xcore vin 0 vref fbdiv ibias high cal t0 t1 t2 t3 t4 vout n2 lipreg_erramp
+xcore vin 0 vref fbdiv ibias high cal t0 t1 t2 t3 t4 vout n2 nb lipreg_erramp
 xpass vin 0 vout n2 cal high lipreg_pass
 xdiv vout fbdiv pgtap 0 lipreg_divider
 xlatch vin 0 n2 0 cal cmp lipreg_latch

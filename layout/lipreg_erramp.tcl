@@ -69,6 +69,20 @@ set devices {
     stage2  XNM   nfet  2    4     4  1  {NG NG VSS VSS}
     stage2  XNR   nfet  2    4     4  1  {PR NG VSS VSS}
     stage2  XPR   pfet  4    2     1  1  {PR PR VIN VIN}
+    stage2  XREP  plvt  8    2     2  1  {VR VR VOUT VOUT}
+    stage2  XCGU  plvt  8    2     2  1  {DU VB VOUT VOUT}
+    stage2  XCGO  plvt  8    2     2  1  {DO VB VOUT VOUT}
+    stage2  XBU   plvt  1    0.5   1  1  {BD DU VOUT VIN}
+    stage2  XSR   nfet  0.5  4     1  3  {VR NB VSS VSS}
+    stage2  XSU   nfet  0.5  4     1  2  {DU NB VSS VSS}
+    stage2  XSO   nfet  0.5  4     1  4  {DO NB VSS VSS}
+    stage2  XBD   nfet  0.5  0.5   1  1  {BD BD VSS VSS}
+    stage2  XBB   nfet  0.5  4     1  1  {BD NB VSS VSS}
+    stage2  XBM   nfet  0.5  0.5  12  1  {N2 BD VSS VSS}
+    stage2  XBO   nfet  4    0.5   1  1  {C DO BL VSS}
+    stage2  XBL   nfet  2    4     1  3  {BL NB VSS VSS}
+    stage2  XRH   xsnake 0.35 10  70  1  {VR VB VSS}
+    stage2  XCH   mim   31.6 31.6  1  1  {VB VSS}
 
     ffwd    XT    pfet  2    4     2  1  {S PB VIN VIN}
     ffwd    XM1   plvt  5    1     2  1  {FD FB S S}
@@ -118,17 +132,18 @@ set portmap {
     calsw   {VIN VIN VSS VSS FBDIV FBDIV VREF VREF FB FB CAL CAL}
     stage1  {VIN VIN VSS VSS VREF VREF FB FB N1 N1 ND ND PB PB}
     trimdac {VIN VIN VSS VSS ND ND N1 N1 NTRIM NTRIM T0 T0 T1 T1 T2 T2 T3 T3 T4 T4 CAL CAL}
-    stage2  {VIN VIN VSS VSS N1 N1 N2 N2 PB PB CAL CAL}
+    stage2  {VIN VIN VSS VSS N1 N1 N2 N2 PB PB CAL CAL VOUT VOUT NB NB}
     ffwd    {VIN VIN VSS VSS VREF VREF FB FB VOUT VOUT PB PB CAL CAL BIAS_EN BIAS_EN}
     comp    {VIN VIN VSS VSS VOUT VOUT N1 N1 CAL CAL PB PB}
 }
-set ports {VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2}
+set ports {VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2 NB}
 
 set generator {
     nfet sky130_fd_pr__nfet_01v8  nlvt sky130_fd_pr__nfet_01v8_lvt
     pfet sky130_fd_pr__pfet_01v8  plvt sky130_fd_pr__pfet_01v8_lvt
     mim  sky130_fd_pr__cap_mim_m3_1  rpo sky130_fd_pr__res_high_po_1p41
     rsnake sky130_fd_pr__res_high_po_0p35  rpar sky130_fd_pr__res_high_po_0p35
+    xsnake sky130_fd_pr__res_xhigh_po_0p35
 }
 
 # PITCHES (um)
@@ -174,7 +189,7 @@ proc make_cell {kind w l nf guard} {
     switch $kind {
         mim { return [magic::gencell_makecell sky130::$gen w $w l $l] }
         rpo { return [magic::gencell_makecell sky130::$gen l $l full_metal 0] }
-        rsnake { return [magic::gencell_makecell sky130::$gen l $l nx $nf snake 1 full_metal 0] }
+        rsnake - xsnake { return [magic::gencell_makecell sky130::$gen l $l nx $nf snake 1 full_metal 0] }
         rpar { return [magic::gencell_makecell sky130::$gen l $l nx $nf snake 0 full_metal 0] }
         default {
             return [magic::gencell_makecell sky130::$gen w $w l $l nf $nf \
@@ -284,14 +299,19 @@ proc rpo {l nets x0 y0 inst} {
 
 # Serpentine of nx stripes of length l, both ends at the bottom corners,
 # ring tied on its left side, since the generator leaves its corners open
-# in local interconnect
-proc rsnake {l nx nets x0 y0 inst} {
+# in local interconnect. The xhigh_po generator draws heads 1.34 um longer.
+proc snake_margins {kind} {
+    return [expr {$kind eq "xsnake" ? {1.34 0} : {0 0}}]
+}
+
+proc rsnake {l nx nets x0 y0 inst {kind rsnake}} {
     lassign $nets a b body
-    set cell [make_cell rsnake 0.35 $l $nx 1]
+    lassign [snake_margins $kind] head edge
+    set cell [make_cell $kind 0.35 $l $nx 1]
     getcell $cell child 0 0 parent [ongrid $x0]um [ongrid $y0]um
     identify $inst
-    set half_w [expr {$nx * 0.83 / 2.0 + 0.535}]
-    set yend [expr {$y0 - $l / 2.0 + 1.08}]
+    set half_w [expr {$nx * 0.83 / 2.0 + 0.535 + $edge}]
+    set yend [expr {$y0 - $l / 2.0 + 1.08 - $head}]
     foreach net [list $a $b] x [list [expr {$x0 - $half_w + 0.95}] [expr {$x0 + $half_w - 0.95}]] {
         mcon $x $yend
         via1 $x $yend
@@ -302,7 +322,7 @@ proc rsnake {l nx nets x0 y0 inst} {
     mcon $cx $cy
     via1 $cx $cy
     strap $body $cx $cy
-    grow_top [expr {$y0 + $l / 2.0 + 0.775}]
+    grow_top [expr {$y0 + $l / 2.0 + 0.775 + $head}]
 }
 
 # Stripes in parallel: a bar of local interconnect joins the pads at each
@@ -355,10 +375,11 @@ proc place {leaf name {first 0} {last end}} {
                 rpar $l $nf $nets $x0 [expr {$band_y + $l / 2.0 + 2.855}] $inst
                 set cursor [expr {$cursor + $nf * 0.83 + 1.07 + $gap}]
             }
-            rsnake {
-                set x0 [expr {$cursor + $nf * 0.415 + 0.535}]
-                rsnake $l $nf $nets $x0 [expr {$band_y + $l / 2.0 + 0.775}] $inst
-                set cursor [expr {$cursor + $nf * 0.83 + 1.07 + $gap}]
+            rsnake - xsnake {
+                lassign [snake_margins $kind] head edge
+                set x0 [expr {$cursor + $nf * 0.415 + 0.535 + $edge}]
+                rsnake $l $nf $nets $x0 [expr {$band_y + $l / 2.0 + 0.775 + $head}] $inst $kind
+                set cursor [expr {$cursor + $nf * 0.83 + 1.07 + 2 * $edge + $gap}]
             }
             rpo {
                 set x0 [expr {$cursor + 1.48}]
@@ -464,12 +485,14 @@ place stage2 XPR
 place stage2 XPU 1 1
 end_band 0.6 {stage2.PC stage2.NG stage2.CALN stage2.P PB VSS stage2.PR VIN}
 
-# RC in a band of its own right below the gain stage, next to the spine,
-# which keeps C's column short, with the mirror's source resistors beside it
+# RC in a band right below the gain stage, next to the spine, which keeps
+# C's column short, with the mirror's source resistors beside it
 band
 place stage2 XRC
 place stage2 XRS9
 place stage2 XRS10
+place stage2 XRH
+place stage2 XCH
 end_band 0.6 {stage2.C}
 
 # C takes the odd stripes of XIB, the last one next to XM9, and N2 the
@@ -482,8 +505,21 @@ end_band 0.6 {stage2.C}
 # N1 makes it oscillate near the trip point, so P's track must stay away
 # from N1's (three tracks apart here, 0.05 fF in the extraction).
 band
-foreach name {XIB XM9 XM5 XM10 XPS XCIP XCIN} { place stage2 $name }
+foreach name {XIB XM9 XBO XM5 XM10 XPS XCIP XCIN} { place stage2 $name }
 end_band 0.6 {stage2.C - VSS N2}
+
+# STEP DETECTOR
+# The three lvt devices sit side by side in wells on VOUT, so a gradient
+# adds little to the trip levels. XBM sits beside its diode, since BD's
+# swing sets the boost's delay and N2 is a strong node. VB's hold resistor
+# and capacitor share the band of RC.
+band
+foreach name {XREP XCGU XCGO XBU XBB XBD XBM XBL} { place stage2 $name }
+end_band
+
+band
+foreach name {XSR XSU XSO} { place stage2 $name }
+end_band
 
 # STAGE 1
 # The pair is a cross-coupled array of W=10 units with dummies at both ends,

@@ -39,9 +39,9 @@ xstrobe CLK STROBE_EN VSS VSS VIN VIN STROBE sky130_fd_sc_hd__and2b_1
 
 * ANALOG
 .subckt lipreg_analog VIN VSS VOUT VREF IBIAS T4 T3 T2 T1 T0 CAL BIAS_EN STROBE CMP
-xcore VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2 lipreg_erramp
+xcore VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2 NB lipreg_erramp
 xpass VIN VSS VOUT N2 CAL BIAS_EN lipreg_pass
-xdiv VOUT FBDIV VSS lipreg_divider
+xdiv VOUT FBDIV PGTAP VSS lipreg_divider
 xlatch VIN VSS N2 STROBE CAL CMP lipreg_latch
 
 * WIRE LOADS

@@ -96,6 +96,8 @@ C {devices/ipin.sym} 100 -920 0 0 {name=p3 lab=N1 sim_pinnumber=3}
 C {devices/opin.sym} 120 -880 0 0 {name=p4 lab=N2 sim_pinnumber=4}
 C {devices/ipin.sym} 100 -840 0 0 {name=p5 lab=PB sim_pinnumber=5}
 C {devices/ipin.sym} 100 -800 0 0 {name=p6 lab=CAL sim_pinnumber=6}
+C {devices/iopin.sym} 120 -760 0 0 {name=p7 lab=VOUT sim_pinnumber=7}
+C {devices/ipin.sym} 100 -720 0 0 {name=p8 lab=NB sim_pinnumber=8}
 C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=IB
@@ -337,3 +339,252 @@ does not put copies in parallel. 18 kOhm drops
 under 2 mV at light load and about 0.15 V at the
 largest sink, where it cuts the mirror's spread
 from M9's threshold by half} 1180 -420 0 0 0.25 0.25 {}
+T {STEP DETECTOR} 2560 -880 0 0 0.4 0.4 {}
+T {REP, CGU, CGO: one lvt size in a well on VOUT
+weak inversion at 0.5 to 0.8 uA, 32 um2 each
+so their offset stays near 3 mV one sigma
+VB holds VOUT less REP's Vsg for 8 us,
+so CGU and CGO see only fast moves of VOUT
+CGU trips 14 mV below (2 against 3 units),
+CGO 10 mV above (4 against 3 units)} 2560 -840 0 0 0.25 0.25 {}
+T {RH 4 MOhm and CH 2 pF set the 8 us hold
+units W=0.5 L=4 on NB, about 0.27 uA each,
+enough to swing DU and DO through their wiring in 0.2 us} 2560 -260 0 0 0.25 0.25 {}
+T {BU lvt in the VIN well: its threshold rises
+with the well's bias
+BB bleeds one unit from BD, so BU's leakage
+at ff, 85 C with DU 60 mV under VOUT never
+reaches BM; at no load the gate's pull-up is
+weaker than BM would be and VOUT latched high
+BM x12 sinks up to about 100 uA from N2
+while VOUT is more than 14 mV low
+BO takes up to 3 uA (BL) from C while VOUT
+is more than 10 mV high, never all of Ib,
+so a fast rise at start-up still has its sink} 3420 -260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 -640 0 0 {name=REP
+L=2
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 -670 0 1 {name=l100 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 2600 -640 0 0 {name=l101 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2640 -610 0 1 {name=l102 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2640 -640 0 1 {name=l103 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -640 0 0 {name=CGU
+L=2
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -670 0 1 {name=l104 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 2880 -640 0 0 {name=l105 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 2920 -610 0 1 {name=l106 sig_type=std_logic lab=DU}
+C {devices/lab_pin.sym} 2920 -640 0 1 {name=l107 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -640 0 0 {name=CGO
+L=2
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3200 -670 0 1 {name=l108 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 3160 -640 0 0 {name=l109 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 3200 -610 0 1 {name=l110 sig_type=std_logic lab=DO}
+C {devices/lab_pin.sym} 3200 -640 0 1 {name=l111 sig_type=std_logic lab=VOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -640 0 0 {name=BU
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3480 -670 0 1 {name=l112 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 3440 -640 0 0 {name=l113 sig_type=std_logic lab=DU}
+C {devices/lab_pin.sym} 3480 -610 0 1 {name=l114 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 3480 -640 0 1 {name=l115 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 4020 -640 0 0 {name=BO
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4040 -670 0 1 {name=l116 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 4000 -640 0 0 {name=l117 sig_type=std_logic lab=DO}
+C {devices/lab_pin.sym} 4040 -610 0 1 {name=l118 sig_type=std_logic lab=BL}
+C {devices/lab_pin.sym} 4040 -640 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2780 -500 0 0 {name=RH
+L=710.17
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2780 -530 0 1 {name=l120 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2780 -470 0 1 {name=l121 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 2760 -500 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3040 -500 0 0 {name=CH model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3040 -530 0 1 {name=l123 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 3040 -470 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 -360 0 0 {name=SR
+L=4
+W=0.5
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 -390 0 1 {name=l125 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2600 -360 0 0 {name=l126 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2640 -330 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2640 -360 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -360 0 0 {name=SU
+L=4
+W=0.5
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -390 0 1 {name=l129 sig_type=std_logic lab=DU}
+C {devices/lab_pin.sym} 2880 -360 0 0 {name=l130 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2920 -330 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 -360 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -360 0 0 {name=SO
+L=4
+W=0.5
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3200 -390 0 1 {name=l133 sig_type=std_logic lab=DO}
+C {devices/lab_pin.sym} 3160 -360 0 0 {name=l134 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 3200 -330 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3200 -360 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 -360 0 0 {name=BD
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3480 -390 0 1 {name=l137 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 3440 -360 0 0 {name=l138 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 3480 -330 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3480 -360 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 -360 0 0 {name=BM
+L=0.5
+W=0.5
+nf=1
+mult=12
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3760 -390 0 1 {name=l141 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 3720 -360 0 0 {name=l142 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 3760 -330 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3760 -360 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4020 -360 0 0 {name=BL
+L=4
+W=2
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4040 -390 0 1 {name=l145 sig_type=std_logic lab=BL}
+C {devices/lab_pin.sym} 4000 -360 0 0 {name=l146 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 4040 -330 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4040 -360 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 -500 0 0 {name=BB
+L=4
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3480 -530 0 1 {name=l149 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 3440 -500 0 0 {name=l150 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 3480 -470 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3480 -500 0 1 {name=l152 sig_type=std_logic lab=VSS}

@@ -13,6 +13,8 @@ iinject 0 n2p dc 0 ac {iinject}
 xpass vin 0 vout n2p low high lipreg_pass
 xdiv vout fbdiv pgtap 0 lipreg_divider
 xlatch vin 0 n2 low low cmp lipreg_latch
+* PG here is the comparator's output, since no controller gates it with DONE.
+xpg vin 0 vref pgtap nb high pg lipreg_pg
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 
 * WIRE LOADS
@@ -21,3 +23,6 @@ xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 * load sits on the core's side.
 cw_fbdiv fbdiv 0 10f
 cw_n2 n2 0 10f
+cw_pgtap pgtap 0 10f
+cw_nb nb 0 10f
+cw_pg pg 0 15f

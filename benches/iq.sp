@@ -22,7 +22,7 @@ vkeep keep_source 0 0
 rkeep keep_source keep 1k
 
 * REGULATOR, NO LOAD
-xdut vin 0 vout vref ibias clk rst_n en keep done lipreg
+xdut vin 0 vout vref ibias clk rst_n en keep done pg lipreg
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 
 .control

@@ -21,6 +21,7 @@ module lipreg_ctrl_tb;
     real        offset_v = 0.0;
     real        iload = 1e-3;
     real        vout;
+    wire        pgcmp;
 
     // The top gates the latch clock with an and2b cell: strobe is high in the
     // low half of the clock while strobe_en is high.
@@ -36,8 +37,12 @@ module lipreg_ctrl_tb;
         .offset_v(offset_v),
         .iload   (iload),
         .vout    (vout),
-        .cmp     (cmp)
+        .cmp     (cmp),
+        .pgcmp   (pgcmp)
     );
+
+    // The top's and2 cell
+    wire pg = pgcmp & done;
 
     always #(PERIOD_NS / 2) if (clock_on || clk) clk = ~clk;
 
@@ -48,6 +53,17 @@ module lipreg_ctrl_tb;
     int strobes = 0;
 
     always @(posedge strobe) strobes++;
+
+    // PG must be low whenever DONE is, checked on every clock edge and at
+    // every change of either
+    always @(posedge clk or negedge clk or done or pg) begin
+        #0.1;
+        checks++;
+        if (!done && pg) begin
+            failures++;
+            $display("FAIL at %0t ns: PG high while DONE is low", $time / 1000);
+        end
+    end
 
     task automatic expect_true(input bit condition, input string what);
         checks++;
@@ -92,6 +108,7 @@ module lipreg_ctrl_tb;
         wait_cycles(40);
         expect_true(vout > TARGET_V - ERROR_V && vout < TARGET_V + ERROR_V,
                     $sformatf("%s: VOUT within 10 mV of 1.2 V", what));
+        expect_true(pg, $sformatf("%s: PG high", what));
     endtask
 
     // STATIC TRIP LEVEL

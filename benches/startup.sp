@@ -24,16 +24,25 @@ rkeep keep_source keep 1k
 * REGULATOR AND LOAD
 * The load is a resistor that draws iload at 1.2 V, so it draws nothing
 * while the output is still down.
-xdut vin 0 vout vref ibias clk rst_n en keep done lipreg
+xdut vin 0 vout vref ibias clk rst_n en keep done pg lipreg
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 rload vout 0 {1.2/iload}
 
 .control
-save v(vin) v(en) v(done) v(vout)
+save v(vin) v(en) v(done) v(vout) v(pg)
 tran 20n 80u
 meas tran vout_v avg v(vout) from=70u to=80u
+
+* POWER GOOD
+* PG must rise in the run, or the run is void. Every print point with PG
+* high and VOUT under 1.098 V counts against the part.
+meas tran pg_rise when v(pg)=0.9 rise=1
+let pg_us = 1e6 * (pg_rise - 5u)
+let pg_early = (v(pg) gt 0.9) * (v(vout) lt 1.098)
+let pg_early_count = mean(pg_early) * length(pg_early)
+print pg_us pg_early_count
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vin) v(en) v(done) v(vout)
+wrdata startup.txt v(vin) v(en) v(done) v(vout) v(pg)
 .endc
 .end

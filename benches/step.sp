@@ -11,7 +11,7 @@ iload vout 0 pwl(0 50u 40u 50u 45u 1m 85u 1m 90u 50u 130u 50u 130.1u 60u 170u 60
 + 200u 50u 201u 2m 250u 2m 251u 50u)
 
 .control
-save v(vout)
+save v(vin) v(vout) v(pg)
 tran 10n 300u
 meas tran vout_light avg v(vout) from=35u to=40u
 meas tran vout_low min v(vout) from=40u to=85u
@@ -27,6 +27,17 @@ meas tran vout_peak max v(vout) from=250u to=300u
 let fast_undershoot_mv = 1000 * (vout_rest - vout_dip)
 let fast_overshoot_mv = 1000 * (vout_peak - vout_rest)
 print fast_undershoot_mv fast_overshoot_mv
+
+* POWER GOOD
+* Every fall of PG through 0.9 V is counted, and PG must start high.
+meas tran pg_start find v(pg) at=1u
+let pg_high = v(pg) gt 0.9
+let points = length(pg_high)
+let pg_falls = pg_high[0,points-2] - pg_high[1,points-1]
+meas tran vin_level find v(vin) at=1u
+let pg_start_ratio = pg_start / vin_level
+let pg_drops = mean(pg_falls gt 0.5) * (points - 1)
+print pg_start_ratio pg_drops
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(vout)

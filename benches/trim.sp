@@ -37,7 +37,7 @@ xcontrol clk rst_n en keep cmp trim4 trim3 trim2 trim1 trim0 cal_raw bias_en_raw
 + lipreg_controller
 xdrive vin 0 clk mux4 mux3 mux2 mux1 mux0 cal_raw bias_en_raw strobe_en_raw done_raw
 + t4 t3 t2 t1 t0 cal bias_en strobe done lipreg_drivers
-xanalog vin 0 vout vref ibias t4 t3 t2 t1 t0 cal bias_en strobe cmp lipreg_analog
+xanalog vin 0 vout vref ibias t4 t3 t2 t1 t0 cal bias_en strobe cmp pgcmp lipreg_analog
 
 * LOAD
 * The load is a conductance that draws iload at 1.2 V, so it draws nothing

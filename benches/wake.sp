@@ -32,7 +32,7 @@ rkeep keep_source keep 1k
 * REGULATOR AND LOAD
 * The load is a resistor that draws iload at 1.2 V, and it discharges the
 * output through the power-down.
-xdut vin 0 vout vref ibias clk rst_n en keep done lipreg
+xdut vin 0 vout vref ibias clk rst_n en keep done pg lipreg
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 rload vout 0 {1.2/iload}
 
@@ -45,7 +45,7 @@ rload vout 0 {1.2/iload}
 xoffset xdut.xanalog.xcore.nd 0 0 sky130_fd_pr__res_high_po W=0.35 L=1600
 
 .control
-save v(vin) v(en) v(done) v(vout) i(vin) v(xdut.bias_en) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
+save v(vin) v(en) v(done) v(vout) v(pg) i(vin) v(xdut.bias_en) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 + v(xdut.xanalog.xcore.xff_h) v(xdut.xanalog.xcore.xff_hold)
 
 * The step is capped at 100 ns, not the 20 ns of the print step. The clock's
@@ -75,10 +75,12 @@ meas tran timer_asleep max v(xdut.xanalog.xcore.xff_h) from=66.5u to=106u
 * POWER-DOWN
 meas tran pd_current avg i(vin) from=96u to=106u
 meas tran pd_vout max v(vout) from=96u to=106u
+meas tran pd_pg max v(pg) from=96u to=106u
 
 * OUTPUT AFTER THE SEARCH AND AFTER THE LAST WAKE
 meas tran vout_search avg v(vout) from=45u to=47u
 meas tran vout_wake avg v(vout) from=131u to=133u
+meas tran pg_wake avg v(pg) from=131u to=133u
 
 * CODES
 let half = 0.8
@@ -112,6 +114,9 @@ let code_distance = abs(code_searched - 16)
 let code_change = abs(code_first_wake - code_searched) + abs(code_asleep - code_searched) + abs(code_after - code_searched)
 let pd_supply_na = -1e9 * pd_current
 let pd_vout_mv = 1000 * pd_vout
+meas tran vin_level avg v(vin) from=131u to=133u
+let pd_pg_ratio = pd_pg / vin_level
+let pg_wake_ratio = pg_wake / vin_level
 let bias_off_ns = 1e9 * (bias_off - en_off)
 let done_off_ns = 1e9 * (done_off - en_off)
 let hold_us = 1e6 * (hold_search - done_search)
@@ -126,10 +131,11 @@ let vout_wake_v = vout_wake
 let wake_shift_mv = 1000 * (vout_wake - vout_search)
 print code_searched code_distance code_first_wake code_asleep code_after code_change
 print pd_supply_na pd_vout_mv bias_off_ns done_off_ns
+print pd_pg_ratio pg_wake_ratio
 print hold_us early_off_us hold_off_ns timer_entry_v timer_asleep_mv
 print done_search_us done_wake_us vout_search_v vout_wake_v wake_shift_mv
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(vin) v(en) v(done) v(vout)
+wrdata wake.txt v(vin) v(en) v(done) v(vout) v(pg)
 .endc
 .end

@@ -109,6 +109,10 @@ Pins
      - output
      - VIN logic
      - calibration complete and loop closed
+   * - PG
+     - output
+     - VIN logic
+     - power good: VOUT above its rising threshold and DONE high
 
 Operation
 ---------
@@ -287,7 +291,7 @@ amplifier. That amplifier gives 74 dB, 52 degrees and 21.9 MHz of
 gain-bandwidth into 300 pF from 1.2 V, at 0.24 mW in 180 nm CMOS. Here the
 third stage is the pass device, the load is 500 pF with 50 uA to 2 mA
 through it, and the whole regulator draws under 30 uA from 1.8 V at no load.
-We had to change two points of the paper's scheme:
+We changed three points of the paper's scheme:
 
 - The gate node is loaded by a replica diode of the pass device, so its
   resistance follows the load and its pole stays above the inner Miller
@@ -299,6 +303,11 @@ We had to change two points of the paper's scheme:
   the mirror's input device, so at light load the inner loop's gain follows
   the resistor and the load rather than the thresholds of a few small
   devices (finding 20).
+
+We also added one path that the paper does not have: a step detector on VOUT
+that drives the gate sink while a fast load step outruns the loop (see Load
+steps). It rests outside its trip levels, so the small-signal loop and the
+figures below do not include it.
 
 The table compares our runs with the paper's amplifier. Our DC gain is the
 return ratio of the regulator's loop at the pass gate at 1 Hz, and our power
@@ -340,11 +349,10 @@ At 2 mA the pass device's gain falls, which leaves the loop gain at 57.5 to
 Limits of use
 -------------
 
-- The loop is stable with only the divider's current as load (no-load phase
-  margin of at least 40.9 degrees over 30 mismatch samples at ss_cold and
-  ff_hot, and 43.5 degrees at worst over the corners and crossings,
-  doc/crossings.rst),
-  but every row is held from 50 uA up.
+- The minimum load in normal operation is 50 uA, and every row is held from
+  there up. Loads below it belong to the retention mode, which is not part
+  of this revision. The loop stays stable with only the divider's current as
+  load, and the no-load phase margin is reported (row phase_margin_no_load).
 - VREF may come through up to 200 kOhm. It drives gates only, and the Rm-Cm
   node is held from the core's own level during calibration. Against 1 kOhm
   the error after calibration moves by 0.007 mV at most over 30 samples

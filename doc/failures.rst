@@ -682,3 +682,62 @@ core and the pass device with their parallel fingers merged, with mult
 carrying the kit's mismatch for the merged area. The start-up deck at tt
 and 1 mA gives the same figures to the last digit in 38 % less time, and
 the regulator's sign-off run fell from 24 to 12 minutes.
+
+A boost from VOUT that fed the second stage's node C
+----------------------------------------------------
+
+The first step detector drove a PMOS from VOUT straight into node C, so that
+a dip put current into the gate-sink mirror. At ss_cold the closed loop's
+operating point then sat at VOUT = -0.14 V: with VOUT low the device ran
+backwards from C, node C (0.51 V) stayed under M9's threshold, and the 12 uA
+of Ib flowed into VOUT instead of the gate sink (step bench in plain ngspice
+on the schematic leaves, outside the repository). The boost now enters a
+diode of its own (BD) and reaches N2 through a 1:12 mirror (BM), which no
+current can drive backwards.
+
+VOUT latched high at no load and the fast, hot corner
+-----------------------------------------------------
+
+With the boost device BU as an LVT PMOS in a well on VOUT, its leakage at
+ff_hot, with DU 60 mV under VOUT, times BM's 12 held the pass gate down
+against the replica diode, the gate's only pull-up at no load. The loop
+bench's no-load run found a second operating point with VOUT near the
+supply, and its return ratio started at 180 degrees (`signoff sim
+signoff/lipreg.toml loop --corner ff_hot --at iload=50u`). BU now sits in
+the VIN well, which raises its threshold, and one bias unit (BB) bleeds
+0.27 uA from BD, more than BU's leakage and far less than its current in a
+dip. The no-load margin at ff_hot is 43.4 degrees in the same bench.
+
+Step detector slowed by its wiring
+----------------------------------
+
+On the schematic the detector held the 1 us full-load step to 28 to 32 mV,
+and on the extracted core to 37 to 45 mV (step bench at the three corners).
+DU, DO and BD carried 29, 54 and 45 fF of wire, and the first sinks of
+0.13 uA took most of a microsecond to swing them. The sinks now carry twice
+that, and BM sits beside its diode, so N2, a strong node, takes the long
+wire instead of BD. The extracted step reads 37 to 39 mV. Four times the
+current gained nothing more, because the trip level, not the swing, then
+sets the dip.
+
+Core widened by the detector's first placement
+----------------------------------------------
+
+The first drawing of the detector grew the core from 50,523 to 82,016 um2.
+Its sinks of L=16 filled a band 227 um wide, and VB's 4 pF hold capacitor
+widened a Miller band to 191 um, against 167 um before. The sinks are now
+units of L=4 in a band of their own, and VB's hold is 4 MOhm of xhigh_po and
+2 pF, placed in RC's band, with the same 8 us. The core is 58,609 um2.
+
+A step detector in the VIN well fired on a line step
+----------------------------------------------------
+
+Moving the wells of REP, CGU and CGO from VOUT to VIN made the detector
+trip about 30 % sooner in VOUT, since a dip then also raises the devices'
+thresholds, and the full-load step fell by 7 mV on the schematic leaves
+with estimated wiring. But VB then followed VIN through the gates'
+capacitance, and a VIN step of 150 mV in 1 us at 1 mA moved VOUT by 55 to
+157 mV, against 2 to 4 mV with the wells on VOUT (plain ngspice at the three
+corners, outside the repository). The wells stay on VOUT. The detector
+gained the same 7 mV from devices of twice the area, whose smaller offset
+let the undershoot trip move from 14 to 10 mV at the same five sigma.

@@ -69,13 +69,13 @@ set devices {
     stage2  XNM   nfet  2    4     4  1  {NG NG VSS VSS}
     stage2  XNR   nfet  2    4     4  1  {PR NG VSS VSS}
     stage2  XPR   pfet  4    2     1  1  {PR PR VIN VIN}
-    stage2  XREP  plvt  8    2     2  1  {VR VR VOUT VOUT}
-    stage2  XCGU  plvt  8    2     2  1  {DU VB VOUT VOUT}
-    stage2  XCGO  plvt  8    2     2  1  {DO VB VOUT VOUT}
+    stage2  XREP  plvt  8    2     4  1  {VR VR VOUT VOUT}
+    stage2  XCGU  plvt  8    2     4  1  {DU VB VOUT VOUT}
+    stage2  XCGO  plvt  8    2     4  1  {DO VB VOUT VOUT}
     stage2  XBU   plvt  1    0.5   1  1  {BD DU VOUT VIN}
-    stage2  XSR   nfet  0.5  4     1  3  {VR NB VSS VSS}
-    stage2  XSU   nfet  0.5  4     1  2  {DU NB VSS VSS}
-    stage2  XSO   nfet  0.5  4     1  4  {DO NB VSS VSS}
+    stage2  XSR   nfet  0.5  4     1  4  {VR NB VSS VSS}
+    stage2  XSU   nfet  0.5  4     1  3  {DU NB VSS VSS}
+    stage2  XSO   nfet  0.5  4     1  5  {DO NB VSS VSS}
     stage2  XBD   nfet  0.5  0.5   1  1  {BD BD VSS VSS}
     stage2  XBB   nfet  0.5  4     1  1  {BD NB VSS VSS}
     stage2  XBM   nfet  0.5  0.5  12  1  {N2 BD VSS VSS}

@@ -10,12 +10,17 @@ module lipreg_model (
     input  real        offset_v,   // first-stage input offset, V, input referred
     input  real        iload,      // load current, A
     output real        vout,
-    output logic       cmp         // latch decision, high when n2 is above VIN/2
+    output logic       cmp,        // latch decision, high when n2 is above VIN/2
+    output logic       pgcmp       // power-good comparator, low in power-down
 );
 
     localparam real STEP = 5e-9;
     localparam real PI = 3.14159265358979;
     localparam integer TABLE_SIZE = 1024;
+
+    // Power-good thresholds of the pg bench at tt, no mismatch
+    localparam real PG_RISE_V = 1.1143;
+    localparam real PG_FALL_V = 1.0990;
 
     // PARAMETERS
     real vin, vref;
@@ -297,6 +302,7 @@ module lipreg_model (
         now = 0.0;
         cal_before = 1'b0;
         cmp = 1'b0;
+        pgcmp = 1'b0;
 
         forever begin
             #5;
@@ -379,6 +385,10 @@ module lipreg_model (
             i_out = i_pass - iload - i_divider - i_ffwd - i_branch;
             vout = vout + STEP * i_out / load_cap;
             if (vout < 0.0) vout = 0.0;
+
+            // POWER GOOD
+            if (!bias_en || vout < PG_FALL_V) pgcmp = 1'b0;
+            else if (vout > PG_RISE_V) pgcmp = 1'b1;
         end
     end
 

@@ -121,12 +121,12 @@ def characteristics(rows, values):
 
 # PLOTS
 
-def figure(width=5.0, height=3.0, rows=1):
+def figure(width=5.0, height=3.0, rows=1, sharex=True):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 8})
-    return plt.subplots(rows, 1, figsize=(width, height), dpi=110, sharex=True)
+    return plt.subplots(rows, 1, figsize=(width, height), dpi=110, sharex=sharex)
 
 
 def dress(axis, xlabel, ylabel, title=None, legend=True):
@@ -158,12 +158,15 @@ def plot_startup(run, out):
 
 
 def plot_step(run, out):
-    fig, (corners_axis, model_axis) = figure(5.0, 5.0, rows=2)
+    fig, (corners_axis, fast_axis, model_axis) = figure(5.0, 7.0, rows=3, sharex=False)
     for corner in CORNERS:
         wave = Waveform(run / "step" / corner / "step.txt", "time")
         inside = (wave.scale > 30e-6) & (wave.scale < 125e-6)
         corners_axis.plot(wave.scale[inside] * 1e6, 1e3 * (wave.real("v(vout)")[inside] - 1.2), label=corner)
+        fast = (wave.scale > 195e-6) & (wave.scale < 265e-6)
+        fast_axis.plot(wave.scale[fast] * 1e6, 1e3 * (wave.real("v(vout)")[fast] - 1.2), label=corner)
     dress(corners_axis, None, "VOUT - 1.2 V (mV)", "50 uA to 1 mA and back, 5 us edges")
+    dress(fast_axis, "time (us)", "VOUT - 1.2 V (mV)", "50 uA to 2 mA and back, 1 us edges")
 
     # The model's record starts its ramp at zero, the transistors' at 40 us.
     folder = run / "model" / "tt"
@@ -177,6 +180,21 @@ def plot_step(run, out):
         model_axis.plot(time[inside] * 1e6, 1e3 * (vout[inside] - before), label=label)
     dress(model_axis, "time (us)", "VOUT change (mV)", "tt, model against transistors")
     save(fig, out / "load_step.png")
+
+
+def plot_power_good(run, out):
+    fig, (start_axis, drop_axis) = figure(5.0, 4.5, rows=2, sharex=False)
+    start = Waveform(run / "startup" / "tt_iload_1m" / "startup.txt", "time")
+    start_axis.plot(start.scale * 1e6, start.real("v(vout)"), label="VOUT")
+    start_axis.plot(start.scale * 1e6, start.real("v(pg)"), label="PG", linewidth=0.8)
+    start_axis.plot(start.scale * 1e6, start.real("v(done)"), label="DONE", linewidth=0.8)
+    dress(start_axis, "time (us)", "V", "start-up, tt, 1 mA")
+    drop = Waveform(run / "pg" / "tt" / "pg.txt", "time")
+    inside = drop.scale > 470e-6
+    drop_axis.plot(drop.scale[inside] * 1e6, drop.real("v(vout)")[inside], label="VOUT")
+    drop_axis.plot(drop.scale[inside] * 1e6, drop.real("v(pg)")[inside], label="PG", linewidth=0.8)
+    dress(drop_axis, "time (us)", "V", "VOUT dropped from 1.2 to 1.05 V, tt")
+    save(fig, out / "power_good.png")
 
 
 def loop_curves(path):
@@ -243,6 +261,7 @@ def main():
         if not arguments.table_only:
             plot_startup(run, out)
             plot_step(run, out)
+            plot_power_good(run, out)
             plot_loop(run, out)
             plot_psrr(run, out)
             plot_calibration(values, out)

@@ -1,10 +1,15 @@
 * lipreg: regulator top with the calibration controller in d_cosim
-.subckt lipreg VIN VSS VOUT VREF IBIAS CLK RST_N EN KEEP DONE
+.subckt lipreg VIN VSS VOUT VREF IBIAS CLK RST_N EN KEEP DONE PG
 xcontrol CLK RST_N EN KEEP CMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_RAW BIAS_EN_RAW STROBE_EN_RAW DONE_RAW
 + lipreg_controller
 xdrive VIN VSS CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_RAW BIAS_EN_RAW STROBE_EN_RAW DONE_RAW
 + T4 T3 T2 T1 T0 CAL BIAS_EN STROBE DONE lipreg_drivers
-xanalog VIN VSS VOUT VREF IBIAS T4 T3 T2 T1 T0 CAL BIAS_EN STROBE CMP lipreg_analog
+xanalog VIN VSS VOUT VREF IBIAS T4 T3 T2 T1 T0 CAL BIAS_EN STROBE CMP PGCMP lipreg_analog
+
+* POWER GOOD
+* DONE is low through calibration, in power-down and after reset, so PG is
+* too, and it falls with PGCMP, with no clock edge.
+xpg_gate PGCMP DONE VSS VSS VIN VIN PG sky130_fd_sc_hd__and2_1
 .ends
 
 * CONTROLLER
@@ -38,11 +43,12 @@ xstrobe CLK STROBE_EN VSS VSS VIN VIN STROBE sky130_fd_sc_hd__and2b_1
 .ends
 
 * ANALOG
-.subckt lipreg_analog VIN VSS VOUT VREF IBIAS T4 T3 T2 T1 T0 CAL BIAS_EN STROBE CMP
+.subckt lipreg_analog VIN VSS VOUT VREF IBIAS T4 T3 T2 T1 T0 CAL BIAS_EN STROBE CMP PGCMP
 xcore VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2 NB lipreg_erramp
 xpass VIN VSS VOUT N2 CAL BIAS_EN lipreg_pass
 xdiv VOUT FBDIV PGTAP VSS lipreg_divider
 xlatch VIN VSS N2 STROBE CAL CMP lipreg_latch
+xpg VIN VSS VREF PGTAP NB BIAS_EN PGCMP lipreg_pg
 
 * WIRE LOADS
 * Control lines run about 100 um from the logic to the core (15 fF each).
@@ -57,4 +63,7 @@ cw_strobe STROBE VSS 10f
 cw_cmp CMP VSS 10f
 cw_fbdiv FBDIV VSS 10f
 cw_n2 N2 VSS 10f
+cw_pgtap PGTAP VSS 10f
+cw_nb NB VSS 10f
+cw_pgcmp PGCMP VSS 15f
 .ends

@@ -341,12 +341,14 @@ largest sink, where it cuts the mirror's spread
 from M9's threshold by half} 1180 -420 0 0 0.25 0.25 {}
 T {STEP DETECTOR} 2560 -880 0 0 0.4 0.4 {}
 T {REP, CGU, CGO: one lvt size in a well on VOUT
-weak inversion at 0.5 to 0.8 uA, 32 um2 each
-so their offset stays near 3 mV one sigma
+weak inversion at 0.8 to 1.1 uA, 64 um2 each,
+so their offset is about 2 mV one sigma
 VB holds VOUT less REP's Vsg for 8 us,
 so CGU and CGO see only fast moves of VOUT
-CGU trips 14 mV below (2 against 3 units),
-CGO 10 mV above (4 against 3 units)} 2560 -840 0 0 0.25 0.25 {}
+CGU trips 10 mV below (3 against 4 units),
+five sigma of offset, CGO 8 mV above (5 against 4)
+a well on VIN trips 30 % sooner but fires on
+a line step of 150 mV, so the wells are on VOUT} 2560 -840 0 0 0.25 0.25 {}
 T {RH 4 MOhm and CH 2 pF set the 8 us hold
 units W=0.5 L=4 on NB, about 0.27 uA each,
 enough to swing DU and DO through their wiring in 0.2 us} 2560 -260 0 0 0.25 0.25 {}
@@ -363,8 +365,8 @@ is more than 10 mV high, never all of Ib,
 so a fast rise at start-up still has its sink} 3420 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 -640 0 0 {name=REP
 L=2
-W=16
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -381,8 +383,8 @@ C {devices/lab_pin.sym} 2640 -610 0 1 {name=l102 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 2640 -640 0 1 {name=l103 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -640 0 0 {name=CGU
 L=2
-W=16
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -399,8 +401,8 @@ C {devices/lab_pin.sym} 2920 -610 0 1 {name=l106 sig_type=std_logic lab=DU}
 C {devices/lab_pin.sym} 2920 -640 0 1 {name=l107 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -640 0 0 {name=CGO
 L=2
-W=16
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -466,7 +468,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2620 -360 0 0 {name=SR
 L=4
 W=0.5
 nf=1
-mult=3
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -484,7 +486,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2900 -360 0 0 {name=SU
 L=4
 W=0.5
 nf=1
-mult=2
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -502,7 +504,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3180 -360 0 0 {name=SO
 L=4
 W=0.5
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -18,14 +18,17 @@ The error loop is a three-stage amplifier whose third stage is the PMOS pass dev
               │     ┌──────┐        ┌───────────────┐                             │
               └────►│ Av*  │──┤├───►│ gmf NMOS sink │─────────────────────────────┤
                     └──────┘        └───────────────┘                             │
- FBDIV ◄──────────────── divider 2 x 390 kOhm (res_high_po) ◄─────────────────────┘
+ FBDIV, PGTAP ◄──────── divider 13 + 13 units (res_high_po), 1.5 uA ◄──────────────┘
+ VOUT ──► step detector ──► gate sink (dip) or node C (rise), in stage 2
  n2 ──► StrongARM latch ◄── VIN/2 tap (on while CAL) ──► CMP ──► lipreg_ctrl
- lipreg_ctrl (clk, rst_n, en, keep) ──► hd buffers ──► TRIM[4:0], CAL, BIAS_EN, STROBE, DONE
+ PGTAP (14/26 of VOUT) ──► PG comparator vs VREF ──► PGCMP ──┐
+ lipreg_ctrl (clk, rst_n, en, keep) ──► hd buffers ──► DONE ──┴─► and2 ──► PG
+                                                  └──► TRIM[4:0], CAL, BIAS_EN, STROBE
 ```
 
 Switches drawn `o/o` open or change over with CAL. The second stage sinks from the gate node a current that falls as n1 rises, so it does not invert, and the gate node is loaded by a PMOS diode of two units of the pass device's own unit (W=4 um, L=0.2 um, 48 units in the pass device). Its resistance therefore follows the load, which keeps the gate pole above the crossover of the inner Miller loop. The stage subtracts M5's current on n1 from a 12 uA bias and mirrors the rest 1:24 into the gate node. At light load the mirror's input carries about 0.1 uA, and a 218 kOhm res_high_po resistor (RC) from its input node to VSS sets that node's resistance there, so the inner loop's gain follows RC and the load rather than the threshold of one small device. Each mirror device has a source resistor of one res_high_po unit (24 in parallel under the output), which drops under 2 mV at light load and halves the mirror's spread at the largest sink, where it sets the output current limit. While CAL is high the Rm-Cm node is held at a level made in the core by an LVT diode that draws current only then, so VREF drives gates only, and a 48 uA pull-up with its own bias turns the second stage into the latch's preamplifier.
 
-The specification's load range starts at 50 uA. The loop stays stable with only the divider's 1.5 uA as load, with a no-load phase margin of at least 43.5 degrees over the corners and crossings (doc/crossings.rst) and at least 40.9 degrees over 30 mismatch samples at ss_cold and ff_hot, but the rows are held from 50 uA up, so 50 uA is the minimum load.
+The specification's load range starts at 50 uA, and 50 uA is the minimum load in normal operation. Lighter loads belong to a retention mode that this revision does not yet have. The loop stays stable with only the divider's 1.5 uA as load, and the no-load margin is a reported row.
 
 ## Power-down and wake
 
@@ -148,14 +151,14 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, xschem,
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bias, calsw, stage1, trimdac, stage2, ffwd, comp, pass, divider, latch |
+| xschem/ | leaf cells: bias, calsw, stage1, trimdac, stage2, ffwd, comp, pass, divider, latch, pg; every sheet is edited as a sheet |
 | spice/ | hand-written wiring of the error amplifier core (`lipreg_erramp.spice`) and of the top (`lipreg.spice`), which wraps the controller, its kit buffers and the analog blocks as three subcircuits, so that a testbench can place cells between them |
-| layout/ | one Magic Tcl script for each drawn block (the error amplifier core, the pass device, the divider and the latch), which draws it from the kit's device generators, their shared drawing primitives (`draw.tcl`), and the script of the pictures |
+| layout/ | one Magic Tcl script for each drawn block (the error amplifier core, the pass device, the divider, the latch and the power-good comparator), which draws it from the kit's device generators, their shared drawing primitives (`draw.tcl`, `bands.tcl`), and the script of the pictures |
 | rtl/ | the SAR controller `lipreg_ctrl` and the real-number model `lipreg_model` |
 | flow/ | the script, configuration and constraints that take the controller through the OpenROAD flow |
 | benches/ | plain ngspice decks, one per bench, the model bench's block decks, the Icarus testbenches, and block checks |
 | scripts/ | measurements that the decks' post steps and the flow script run, the merge of parallel fingers in the extracted netlists, the model bench, the model records, the controller's bench runner and the datasheet's figures |
 | tests/ | tests of those measurements, with inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configurations of the regulator and of the four drawn blocks, the locked limits and the pending list |
+| signoff/ | the configurations of the regulator and of the five drawn blocks, the locked limits and the pending list |
 | sim/ | the crossings configuration, run outside CI |
 | doc/ | datasheet, design review table, design failure notes, crossings table, the model and its records, the controller's flow note, and the plots |

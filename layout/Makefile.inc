@@ -2,7 +2,7 @@
 MAGIC ?= magic
 KLAYOUT ?= klayout
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := lipreg_erramp lipreg_pass lipreg_divider lipreg_latch
+LAYOUT_CELLS := lipreg_erramp lipreg_pass lipreg_divider lipreg_latch lipreg_pg
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 
 # Each script takes a few seconds, so every GDS is always drawn again. Magic

@@ -113,8 +113,65 @@ def test_divider_ratio_known(tmp_path, upper, lower):
     assert figures["tap_pole_mhz"] == [pytest.approx(pole, rel=0.02)]
 
 
-@pytest.mark.parametrize("bench", ["latch_offset.sp", "pass_ratio.sp", "divider_ratio.sp"])
+# POWER-GOOD COMPARATOR
+# A comparator of known offset and hysteresis at PGTAP. Its decision passes
+# an RC of 1 us, which gives the hysteresis a state to hold and PGCMP a delay.
+# The kit's gate and the bias diode become a load and a resistor.
+def power_good(offset_v, hysteresis_v, mode=""):
+    if mode == "stuck":
+        decision = "0"
+    elif mode == "chatter":
+        # toggles at 100 kHz while PGTAP is within 2 mV of VREF
+        decision = ("abs(V(PGTAP) - V(VREF)) < 2m ? (sin(6.2832e5*time) > 0 ? V(VIN) : 0)"
+                    " : (V(PGTAP) > V(VREF) ? V(VIN) : 0)")
+    else:
+        decision = "(V(PGTAP) - V(VREF) - (%g) + (V(held) > V(VIN)/2 ? %g : 0)) > 0 ? V(VIN) : 0" % (
+            offset_v, hysteresis_v)
+    return "\n".join([
+        ".subckt lipreg_pg VIN VSS VREF PGTAP NB BIAS_EN PGCMP",
+        "bdecide raw VSS V = " + decision,
+        "rheld raw held 1meg",
+        "cheld held VSS 1p",
+        "bout PGCMP VSS V = V(held) > V(VIN)/2 ? V(VIN) : 0",
+        "rsupply VIN VSS 5meg",
+        ".ends",
+        ".subckt sky130_fd_sc_hd__and2_1 A B VGND VNB VPB VPWR X",
+        "cin A VGND 2f",
+        ".ends",
+        ".subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1",
+        "rdiode d s 600k",
+        ".ends",
+    ])
+
+
+@pytest.mark.parametrize("offset_mv, hysteresis_mv", [(1.5, 8.0), (-3.0, 12.0)])
+def test_pg_threshold_known(tmp_path, offset_mv, hysteresis_mv):
+    result, figures = run_bench(tmp_path, "pg_threshold.sp", power_good(offset_mv * 1e-3, hysteresis_mv * 1e-3))
+    assert figures["failures"] == [0], result.stdout[-2000:]
+    # the RC lags a 4 mV/ms ramp by about 3 uV
+    assert figures["offset_mv"][0] == pytest.approx(offset_mv, abs=0.01)
+    assert figures["hysteresis_mv"][0] == pytest.approx(hysteresis_mv, abs=0.02)
+    assert figures["supply_ua"][0] == pytest.approx(1.8 / 5e6 * 1e6, rel=1e-3)
+    # the step crosses the trip at once, and PGCMP follows the RC's half point
+    assert figures["delay_us"][0] == pytest.approx(math.log(2), abs=0.05)
+
+
+def test_pg_that_never_rises_prints_no_figure(tmp_path):
+    result, figures = run_bench(tmp_path, "pg_threshold.sp", power_good(0, 0, mode="stuck"))
+    assert "offset_mv" not in figures
+    assert "delay_us" not in figures
+
+
+def test_pg_chatter_fails(tmp_path):
+    result, figures = run_bench(tmp_path, "pg_threshold.sp", power_good(0, 0, mode="chatter"))
+    assert figures["failures"][0] > 0
+    assert "offset_mv" not in figures
+    assert "the comparator did not switch cleanly" in result.stdout
+
+
+@pytest.mark.parametrize("bench", ["latch_offset.sp", "pass_ratio.sp", "divider_ratio.sp", "pg_threshold.sp"])
 def test_missing_block_prints_no_figure(tmp_path, bench):
-    figure = {"latch_offset.sp": "offset_mv", "pass_ratio.sp": "ratio", "divider_ratio.sp": "ratio_error_pct"}[bench]
+    figure = {"latch_offset.sp": "offset_mv", "pass_ratio.sp": "ratio", "divider_ratio.sp": "ratio_error_pct",
+              "pg_threshold.sp": "offset_mv"}[bench]
     result, figures = run_bench(tmp_path, bench, "")
     assert figure not in figures

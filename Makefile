@@ -77,9 +77,11 @@ test: netlists
 .PHONY: signoff-runs
 signoff-runs: $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
 
+# The regulator's run is the longest, so the drawn blocks' runs yield their
+# cores to it.
 signoff-run-%:
 	@echo "== $(SIGNOFF) run signoff/$*.toml"
-	@$(SIGNOFF) run signoff/$*.toml
+	@$(if $(filter lipreg,$*),,nice -n 10) $(SIGNOFF) run signoff/$*.toml
 
 clean:
 	rm -rf build

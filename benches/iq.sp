@@ -27,10 +27,10 @@ xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=100 m=100
 
 .control
 save i(vin) v(vout) v(done)
-tran 20n 90u
+tran 20n 60u 0 100n
 meas tran done_at when v(done)=0.9 rise=1
-meas tran supply_current avg i(vin) from=80u to=90u
-meas tran ripple pp v(vout) from=80u to=90u
+meas tran supply_current avg i(vin) from=52u to=60u
+meas tran ripple pp v(vout) from=52u to=60u
 * done_at is used again here, so a run whose calibration never ends is void.
 let done_us = 1e6 * done_at
 let iq_ua = -1e6 * supply_current

@@ -46,13 +46,13 @@ set supply_ua = "$&supply_ua"
 set delay_us = "$&delay_us"
 
 * RAMP: TRIP LEVELS
-* 0.575 V for 20 us, up to 0.615 V and down to 0.570 V at 4 mV/ms. At
-* 1 mV/ms the trip levels move by 0.04 mV or less, so the comparator's delay
-* adds under 0.1 mV here.
-alter @vtap[pwl] = [ 0 0.575 20u 0.575 10.02m 0.615 21.27m 0.570 ]
-* 20000 steps
-let stop = 21.27m
-let step = stop/20000
+* 0.575 V for 20 us, up to 0.615 V and down to 0.570 V at 20 mV/ms. The
+* comparator's delay on this ramp raises the rising trip by 0.19 mV against
+* a ramp of 4 mV/ms (ff_hot, no mismatch).
+alter @vtap[pwl] = [ 0 0.575 20u 0.575 2.02m 0.615 4.27m 0.570 ]
+* 8000 steps
+let stop = 4.27m
+let step = stop/8000
 set stop = "$&stop"
 set step = "$&step"
 tran $step $stop 0 $step

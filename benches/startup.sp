@@ -30,11 +30,11 @@ rload vout 0 {1.2/iload}
 
 .control
 save v(vin) v(en) v(done) v(vout) v(pg)
-tran 20n 80u
-meas tran vout_v avg v(vout) from=70u to=80u
+tran 20n 60u 0 100n
+meas tran vout_v avg v(vout) from=52u to=60u
 
 * POWER GOOD
-* PG must rise in the run, or the run is void. Every print point with PG
+* PG must rise in the run, or the run is void. Every time point with PG
 * high and VOUT under 1.098 V counts against the part.
 meas tran pg_rise when v(pg)=0.9 rise=1
 let pg_us = 1e6 * (pg_rise - 5u)

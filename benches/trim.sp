@@ -63,7 +63,7 @@ xmux0 trim0 low select 0 0 vin vin mux0 sky130_fd_sc_hd__mux2_1
 * xcm becomes xcm_rm.
 save v(vout) v(done) v(vin) i(vin) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xanalog.xcore.xcm_rm)
-tran 20n 140u
+tran 20n 140u 0 100n
 
 * EVENTS
 * Each done edge must fall before its window, or the run is void.

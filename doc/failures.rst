@@ -741,3 +741,74 @@ capacitance, and a VIN step of 150 mV in 1 us at 1 mA moved VOUT by 55 to
 corners, outside the repository). The wells stay on VOUT. The detector
 gained the same 7 mV from devices of twice the area, whose smaller offset
 let the undershoot trip move from 14 to 10 mV at the same five sigma.
+
+Divider recut with no unit at the centroid
+------------------------------------------
+
+The power-good tap needs one unit between PGTAP and FB, and both ratios
+cancel a linear gradient only if that unit sits at the centroid of all 26.
+A plain row of 26 stripes has no stripe there, and one added dummy does not
+move it there either. Two dummies inside the row (slots 4 and 12) put the
+centroid on slot 15, where the single unit sits. With that unit fixed, both
+ratios cannot also cancel a quadratic gradient: the order cancels it for FB
+exactly, and PGTAP keeps 0.0024 % for a quadratic gradient of 0.1 % at the
+row's ends (a calculation from the slot positions). Orders built only from
+joints between neighbouring stripes gave no exact linear cancellation, so
+the bottom joints use metal-2 tracks on two levels.
+
+A failed measure hid the divider's other figure
+-----------------------------------------------
+
+In ngspice, ``print a b`` prints nothing at all if one of the vectors is
+undefined, for example after a failed measure (checked with a small deck).
+A PGTAP measure that failed would have hidden FB's figure as well. Each
+figure of the divider bench now has its own print, and a test checks that a
+missing figure stays missing, never zero.
+
+Power-good pair: tail out of saturation and tap capacitance
+-----------------------------------------------------------
+
+A first nfet pair of W=4 L=4 at 0.6 V common mode left its tail 20 to 40 mV
+above VSS, in triode. Short, wide units (L=0.5) fixed that. In regulation the
+first-stage output then collapsed and the tap's device went into triode,
+which put 70 to 90 fF on PGTAP. A switched LVT clamp now holds that output
+above the tail, and PGTAP carries 86 to 90 fF with the final pair of 22 um2,
+which the offset needs (`signoff run signoff/lipreg_pg.toml`).
+
+Power-good offset larger than estimated
+---------------------------------------
+
+The kit scales nfet mismatch by its length and width factors (1.11 at
+L=0.5), and a pair of 16 um2 on PGTAP reached 4.6 mV at mean and three sigma
+against the 4.2 mV row. Seeds 1 to 30 also gave 1.2 to 1.3 times the sigma
+of 100 samples. The tap's device is now 22 um2 against three times that on
+VREF, at the same density, and the row reads -3.43 to +3.30 mV at mean and
+three sigma (same run).
+
+Power-good chatter
+------------------
+
+With the hysteresis switch in M4's source, its floating node charged to
+0.45 V and dumped onto the tail when the switch closed. That kicked PGTAP by
+7 mV through the divider's 200 kOhm and PGCMP chattered. The switch now sits
+on M4's drain side. A plain inverter on the slow second-stage output also
+chattered through its own Miller charge, and a Schmitt trigger replaced it.
+Since switching kicks PGTAP by 1 to 7 mV, the leaf's bench reads the tap's
+source, not the tap, at each crossing.
+
+Power-good loads at the kit's model limit
+-----------------------------------------
+
+The kit's pfet fails its parameter check (negative Pclm) at W=0.42 to 0.45
+and L=20 at the ss corner. The loads are W=0.62, and the second-stage device
+is W=0.42 L=17.
+
+Power-good fall delay extracted
+-------------------------------
+
+The extracted leaf took 5.8 us to fall at ff_hot against 3.6 us on the
+schematic, from wiring on the first- and second-stage outputs. Metal-4
+columns pinned over the mirror's output device, the pair's drains on the
+middle stripe, a smaller second-stage device and a tail of 0.25 uA brought it
+to 3.6 us (same run). A second-stage current ratio also left -0.1 to -0.2 mV
+of systematic offset, which that device's W and L now cancel.

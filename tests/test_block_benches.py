@@ -152,9 +152,9 @@ def power_good(offset_v, hysteresis_v, mode=""):
 def test_pg_threshold_known(tmp_path, offset_mv, hysteresis_mv):
     result, figures = run_bench(tmp_path, "pg_threshold.sp", power_good(offset_mv * 1e-3, hysteresis_mv * 1e-3))
     assert figures["failures"] == [0], result.stdout[-2000:]
-    # the RC lags a 4 mV/ms ramp by about 3 uV
-    assert figures["offset_mv"][0] == pytest.approx(offset_mv, abs=0.01)
-    assert figures["hysteresis_mv"][0] == pytest.approx(hysteresis_mv, abs=0.02)
+    # the RC and the time step lag a 20 mV/ms ramp by about 15 uV
+    assert figures["offset_mv"][0] == pytest.approx(offset_mv, abs=0.05)
+    assert figures["hysteresis_mv"][0] == pytest.approx(hysteresis_mv, abs=0.1)
     assert figures["supply_ua"][0] == pytest.approx(1.8 / 5e6 * 1e6, rel=1e-3)
     # the step crosses the trip at once, and PGCMP follows the RC's half point
     assert figures["delay_us"][0] == pytest.approx(math.log(2), abs=0.05)

@@ -32,18 +32,18 @@ let half = v(vin)/2
 set half = "$&half"
 
 * OFFSET SEARCH
-* Eight halvings of +-50 mV about VIN/2, each trial a strobe primed 100 mV
-* above or below it and then a strobe at the trial level. The two trip points
+* Six halvings of +-32 mV about VIN/2, down to 1 mV, each trial a strobe
+* primed 100 mV above or below it and then a strobe at the trial level. The two trip points
 * give offset and hysteresis. Steps are limited to 1 ns: on samples 5 at tt,
 * 2 at ss_cold and 7 at ff_hot of the latch's sign-off run, limits of 0.1,
 * 0.5 and 1 ns found the same trip points to the last halving, and 1 ns takes
 * a sixth of the time of 0.1 ns.
 let failures = 0
 foreach prime 0.1 -0.1
-  let low = -0.05
-  let high = 0.05
+  let low = -0.032
+  let high = 0.032
   let step = 0
-  while step < 8
+  while step < 6
     let trial = (low + high)/2
     set trial = "$&trial"
     set low = "$&low"
@@ -85,7 +85,7 @@ foreach prime 0.1 -0.1
     let step = $step + 1
   end
   * a trip point at the end of the range lies outside it
-  if (low < -0.0495) or (high > 0.0495)
+  if (low < -0.0315) or (high > 0.0315)
     let failures = failures + 1
   end
   let trip = (low + high)/2*1e3

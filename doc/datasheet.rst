@@ -25,10 +25,11 @@ Features:
 - offset trimmed at every enable in about 32 us, or a kept code restored in
   12 clock cycles
 - power-down with the trim code held, also with the clock stopped
-- error amplifier core, pass device, divider and latch drawn in Magic, each
-  DRC clean and LVS matched: 50,523, 778, 7,659 and 6,189 um2, 65,148 um2
-  of drawn blocks before assembly (``signoff run`` of each block's
-  configuration)
+- power-good output, low through calibration, power-down and reset
+- error amplifier core, pass device, divider, latch and power-good
+  comparator drawn in Magic, each DRC clean and LVS matched: 58,609, 778,
+  7,910, 6,189 and 8,165 um2, 81,651 um2 of drawn blocks before assembly
+  (``signoff run`` of each block's configuration)
 - output current limited to 3.7 to 5.6 mA with the output shorted
 - controller in synthesisable SystemVerilog, placed and routed on sky130hd
 
@@ -58,6 +59,14 @@ Features:
    Layout of the latch: logic above, the StrongARM latch in mirrored halves
    about its tail, the hold capacitors and the VIN/2 tap's resistor row
    below (``make layout-png``).
+
+.. figure:: lipreg_pg_layout.png
+   :width: 60 %
+
+   Layout of the power-good comparator: the pair in one row between dummies
+   with the tap's units on the row's centroid, the stacked load mirror in
+   two rows, and the second stage, Schmitt trigger and power-down switches
+   (``make layout-png``).
 
 Pins
 ----
@@ -165,7 +174,8 @@ ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V,
 85 C, low). Rows with mismatch use 10 or 30 fixed-seed samples, and rows
 marked "mean and three sigma" are judged on that statistic of 30 samples. In
 every transistor bench the error amplifier core, the pass device, the
-divider and the latch are simulated as extracted from their layouts, with
+divider, the latch and the power-good comparator are simulated as extracted
+from their layouts, with
 wire capacitance, the core and the pass device with their parallel MOS
 fingers merged. The kit buffers are the kit's cell netlists, which carry no
 junction areas or wire capacitance, and 10 to 20 fF stands for each wire
@@ -188,6 +198,75 @@ device. With the output shorted to VSS through 1 Ohm the loop holds 3.70 to
 30 mismatch samples (short bench of the sign-off run), so the pass device
 and the supply see at most 2.8 times the full load. The limit is not a
 protected state: VIN carries the limit for as long as the short lasts.
+
+Power good
+----------
+
+PG tells the always-on domain that VOUT is in range. A comparator leaf
+(lipreg_pg) compares the divider's tap PGTAP, at 14/26 of VOUT, with VREF,
+so PG's rising threshold is 0.6 V x 26/14, 1.114 V, 93 % of 1.2 V. Its
+hysteresis is one-sided: a share of the pair's current steers into the
+first-stage output only while PGCMP is high, which lowers the falling
+threshold and leaves the rising one alone. A kit and2 cell makes PG from
+PGCMP and DONE, so PG is low through calibration, in power-down and after
+reset, and falls with PGCMP without a clock edge. With BIAS_EN low the
+comparator draws no current and holds PGCMP low. The comparator takes its
+tail from the bias leaf's NB line, and its pair is sized for about 1.1 mV of
+offset at the tap, one sigma.
+
+.. list-table:: Power good (sign-off run)
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Value
+   * - Rising threshold
+     - VOUT ramped at 0.5 mV/us, three corners
+     - @RISE_CORNERS@
+   * - Rising threshold with mismatch
+     - 30 samples at ss_cold and ff_hot, mean and three sigma
+     - @RISE_3SIGMA@
+   * - Hysteresis, rising less falling threshold
+     - three corners
+     - @HYST@
+   * - PG low after VOUT drops to 1.05 V
+     - step from 1.2 V, three corners
+     - @FALL@
+   * - PG low after the output is shorted
+     - 30 samples at each corner
+     - @SHORT@
+   * - Enable to PG high
+     - 50 uA and 2 mA, three corners
+     - @START@
+   * - Comparator supply current
+     - PG high and low, three corners
+     - @SUPPLY@
+
+The step benches count no fall of PG through the load steps of 50 uA to
+1 mA in 5 us and 50 uA to 2 mA in 1 us, PG is below 0.1 of VIN in
+power-down with the clock stopped, and a wake ends with PG high (rows
+pg_step_drops, pg_power_down, pg_wake).
+
+.. figure:: power_good.png
+   :width: 70 %
+
+   VOUT, PG and DONE at start-up at tt and 1 mA (startup bench), and VOUT
+   and PG as VOUT drops from 1.2 to 1.05 V at tt (pg bench), both of the
+   sign-off run.
+
+Load steps
+----------
+
+A step detector in the second stage holds VOUT through load steps faster
+than the loop. A replica LVT device biased from VOUT sets a level VB that
+follows VOUT with an 8 us hold. Two devices of the same size see VOUT
+against VB: one trips when VOUT falls 10 mV faster than VB follows and pulls
+the pass gate down through a 1:12 mirror, the other trips when VOUT rises
+8 mV and takes up to 3 uA from the second stage's internal node, so the gate
+sink eases. Both rest off, so the small-signal loop does not include them.
+A load step from 50 uA to 2 mA in 1 us dips VOUT by @FAST_UNDER@ and the
+step back overshoots by @FAST_OVER@ over the corners (step bench), against
+50 to 56 mV without the detector.
 
 Typical curves
 --------------
@@ -363,7 +442,7 @@ Limits of use
   change of temperature (row trim_step_drift).
 - The controller's leakage in power-down is taken from the kit's Liberty,
   because d_cosim draws no current.
-- The four analog blocks are drawn and simulated extracted, but not yet
+- The five analog blocks are drawn and simulated extracted, but not yet
   assembled: the wires between them are estimated at 10 to 20 fF each, and
   the kit buffers are simulated as the kit's cell netlists, which have no
   junction areas or wire capacitance.

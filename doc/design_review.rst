@@ -4,14 +4,17 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and later by a second reading of the plan. The
 first cut was then reviewed again (findings 10 to 19), and the signed-off
-regulator once more (findings 20 to 27). The table keeps each
-failing case, its fix and the test or run that covers it. Results are from
-the sign-off run of the revision before the pass device, divider and latch
-were drawn (``signoff run signoff/lipreg.toml``, the error amplifier core
-extracted from its layout, the pass device, divider and latch as
-schematics, corners tt, ss_cold and ff_hot) unless a row names another run.
-The README's table gives the same rows from this revision's run, with all
-four analog blocks extracted.
+regulator once more (findings 20 to 27), the loop at yield level (findings
+28 to 31) and the plan for the power-good and retention modes (findings 32
+to 39, of which 34, 35 and 39 belong to power good and stand here). The
+table keeps each failing case, its fix and the test or run that covers it.
+Results of rows 1 to 27 are from the sign-off run of the revision before the
+pass device, divider and latch were drawn (``signoff run
+signoff/lipreg.toml``, the error amplifier core extracted from its layout,
+the pass device, divider and latch as schematics, corners tt, ss_cold and
+ff_hot) unless a row names another run. Rows 28 on are from this revision's
+``make test``, with the core, pass device, divider, latch and power-good
+comparator extracted. The README's table gives every row from that run.
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +393,73 @@ four analog blocks extracted.
        short_circuit_current_3sigma (3 to 10 mA)
      - 3.52 to 4.19 mA at ss_cold, 3.97 to 5.14 at tt and 4.36 to 5.57 at
        ff_hot, and 3.49 to 5.92 mA at mean and three sigma.
+   * - 28. A script types the trim DAC's and the divider's sheets, so a
+       size edited on either is lost at its next run.
+     - moderate
+     - xschem/draw/ and its make rule are removed, and both sheets are
+       edited as sheets with no label that says a script typed them. The
+       divider's sheet was edited again for the recut of finding 34.
+     - ``make`` from a clean clone, in CI, builds every netlist from the
+       sheets alone
+     - @F28@
+   * - 29. A step from 50 uA to 2 mA in 1 us dips VOUT 50 to 56 mV, because
+       n1 must move about 90 mV and only Cm and the first stage move it.
+     - serious
+     - A step detector on VOUT in the second stage, resting off: a replica
+       LVT device sets VB, which follows VOUT with an 8 us hold, and two
+       devices of its size trip 10 mV below and 8 mV above. The first pulls
+       the gate down through a 1:12 mirror, the second takes up to 3 uA from
+       node C. The core is redrawn and extracted.
+     - step bench, rows fast_undershoot and fast_overshoot (at most 40 mV,
+       aim 30) and pg_step_drops, with the margin, current-limit and
+       quiescent rows
+     - @F29@
+   * - 30. Below 50 uA the margin falls to about 40 degrees, and no row
+       holds it.
+     - moderate
+     - The datasheet and README keep 50 uA as the minimum load in normal
+       operation and give lighter loads to the retention mode, which this
+       revision does not have yet. The no-load margin stays a reported row.
+     - loop bench, row phase_margin_no_load (reported, 30 samples at ss_cold
+       and ff_hot)
+     - @F30@
+   * - 31. The datasheet says two points of the SMGFC scheme were changed
+       and lists three.
+     - minor
+     - The datasheet says three and lists three, and names the step
+       detector apart as an addition.
+     - reading doc/datasheet.rst, Comparison with the SMGFC paper
+     - The count and the list agree.
+   * - 34. The divider's 8 + 8 units have no point at 0.538 of VOUT; the
+       nearest puts PG at 1.067 V.
+     - serious
+     - The divider is recut into 13 + 13 units of the same leg area, with
+       PGTAP one unit above FB, at 14/26 (1.114 V), and redrawn with both
+       taps about the row's centroid. FB's ratio is unchanged.
+     - pg bench, rows pg_rise, pg_rise_mismatch and pg_rise_3sigma; the
+       divider's own rows for FB and PGTAP; the loop, regulation and trim
+       rows on the recut divider
+     - @F34@
+   * - 35. A comparator of a few um2 per device cannot hold the threshold
+       at three sigma, a symmetric hysteresis moves the rising threshold,
+       and the falling threshold sits near the fast step's dip.
+     - serious
+     - The tap's device is 22 um2 against three times that on VREF at the
+       same density, with loads of stacked long pfets, for about 1.1 mV one
+       sigma at the tap. The hysteresis is a share of the pair's current
+       switched in only while PGCMP is high. The fast step is closed first
+       (finding 29).
+     - the comparator's own run (rows rising_offset and its three-sigma
+       row, 30 samples at three corners); pg bench rows with 30 samples;
+       pg_step_drops on the step bench
+     - @F35@
+   * - 39. The new whole-circuit rows would push CI past 30 minutes.
+     - moderate
+     - Threshold statistics run on the pg bench (divider, comparator and
+       bias leaf alone, 3.5 s a run), the whole-circuit PG rows ride on the
+       start-up, short, step and wake runs that already exist, the
+       whole-circuit decks settle to 60 us under a 100 ns step cap, and the
+       drawn blocks' runs yield their cores to the regulator's.
+     - a clean clone's .ci/run on 8 cores
+     - @F39@
+

@@ -45,6 +45,16 @@ Ports
    * - cmp
      - output logic
      - latch decision, high when n2 is above VIN/2
+   * - pgcmp
+     - output logic
+     - power-good comparator: high once VOUT passes 1.1183 V, low below
+       1.0932 V or in power-down
+
+The power-good thresholds are constants in the model, the rising and
+falling thresholds of the pg bench at tt without mismatch in the sign-off
+run. The top's and2 cell makes PG from pgcmp and DONE, and the controller's
+testbench (benches/lipreg_ctrl_tb.sv) does the same and checks that PG is
+low whenever DONE is, and high once VOUT has settled.
 
 A higher code pulls n1 and n2 down, as in the trim bench, so the search
 settles on a lower code for a positive offset. With the tt parameters an

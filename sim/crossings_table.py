@@ -26,6 +26,8 @@ COLUMNS = [
     ('PSRR 1 mA (dB)', 'psrr', '1m', 'psrr_db'),
     ('undershoot (mV)', 'step', None, 'undershoot_mv'),
     ('overshoot (mV)', 'step', None, 'overshoot_mv'),
+    ('2 mA in 1 us, dip (mV)', 'step', None, 'fast_undershoot_mv'),
+    ('back, rise (mV)', 'step', None, 'fast_overshoot_mv'),
     ('VOUT 50 uA (V)', 'startup', '50u', 'vout_v'),
     ('VOUT 2 mA (V)', 'startup', '2m', 'vout_v'),
     ('start-up 2 mA (us)', 'startup', '2m', 't_ready_us'),
@@ -80,8 +82,9 @@ def main():
     print('Written by sim/crossings_table.py from the logs of `make crossings`, which')
     print('runs each block\'s shortest bench once with `signoff sim sim/crossings.toml')
     print('BENCH --corner NAME --samples 0`, outside CI. The error amplifier core, the')
-    print('pass device, the divider and the latch are extracted from their layouts, the')
-    print('kit buffers are the kit\'s cell netlists, and no mismatch is drawn.')
+    print('pass device, the divider, the latch and the power-good comparator are')
+    print('extracted from their layouts, the kit buffers are the kit\'s cell netlists,')
+    print('and no mismatch is drawn.')
     print()
     print('.. list-table::')
     print('   :header-rows: 1')

@@ -68,11 +68,14 @@ model-records: model-params
 plots:
 	$(PYTHON) scripts/datasheet_figures.py build/signoff/lipreg/spec --out doc
 
-# The configurations run side by side, each printing its whole output when it
+# The tests and the configurations run side by side, each printing its whole output when it
 # ends, because the drawn blocks' runs are short beside the regulator's.
 test: netlists
+	$(MAKE) --no-print-directory -j $(words x $(CONFIGS)) --output-sync=target pytest-run signoff-runs
+
+.PHONY: pytest-run
+pytest-run:
 	$(PYTHON) -m pytest tests -q
-	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target signoff-runs
 
 .PHONY: signoff-runs
 signoff-runs: $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))

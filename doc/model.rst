@@ -47,8 +47,8 @@ Ports
      - latch decision, high when n2 is above VIN/2
    * - pgcmp
      - output logic
-     - power-good comparator: high once VOUT passes 1.1183 V, low below
-       1.0932 V or in power-down
+     - power-good comparator: high once VOUT passes 1.1164 V, low below
+       1.0950 V or in power-down
 
 The power-good thresholds are constants in the model, the rising and
 falling thresholds of the pg bench at tt without mismatch in the sign-off

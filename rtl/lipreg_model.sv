@@ -19,8 +19,8 @@ module lipreg_model (
     localparam integer TABLE_SIZE = 1024;
 
     // Power-good thresholds of the pg bench at tt, no mismatch
-    localparam real PG_RISE_V = 1.1183;
-    localparam real PG_FALL_V = 1.0932;
+    localparam real PG_RISE_V = 1.1164;
+    localparam real PG_FALL_V = 1.0950;
 
     // PARAMETERS
     real vin, vref;

@@ -190,7 +190,7 @@ def plot_power_good(run, out):
     start_axis.plot(start.scale * 1e6, start.real("v(done)"), label="DONE", linewidth=0.8)
     dress(start_axis, "time (us)", "V", "start-up, tt, 1 mA")
     drop = Waveform(run / "pg" / "tt" / "pg.txt", "time")
-    inside = drop.scale > 470e-6
+    inside = drop.scale > 520e-6
     drop_axis.plot(drop.scale[inside] * 1e6, drop.real("v(vout)")[inside], label="VOUT")
     drop_axis.plot(drop.scale[inside] * 1e6, drop.real("v(pg)")[inside], label="PG", linewidth=0.8)
     dress(drop_axis, "time (us)", "V", "VOUT dropped from 1.2 to 1.05 V, tt")

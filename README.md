@@ -50,7 +50,7 @@ The model follows the loop's equations, and every parameter comes from a block r
 
 ## Results
 
-The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml`, `signoff run signoff/lipreg_erramp.toml` and the runs of the pass device, the divider and the latch (`signoff/lipreg_pass.toml`, `signoff/lipreg_divider.toml`, `signoff/lipreg_latch.toml`) of this revision. Every bench of the regulator simulates the error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm), the pass device, the divider, the latch and the power-good comparator as extracted from their layouts, with wire capacitance. The core and the pass device come from Magic's netlists with their parallel MOS fingers merged into one device each (`make pex`, scripts/merge_parallel.py), which carries the kit's mismatch for the merged area, gave the same start-up at tt and 1 mA to the last digit and takes about a third off each run. The kit buffers are the kit's own cell netlists, which give W and L only, with no junction areas and no wire or pin capacitance, and signoff labels the rows whose benches hold them "on the schematic". The five blocks are not yet assembled, so the top and the closed-loop benches add 10 to 20 fF of wire load on each control line, on n2, FBDIV, PGTAP, NB and PGCMP. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The whole-circuit benches drive VREF through 200 kOhm. Rows with samples use 10 or 30 fixed-seed mismatch samples, and the rows marked "mean and three sigma" or "mean less three sigma" are judged on the statistic of their 30 samples. All five runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own, as are the rows of the drawn blocks' runs. Each drawn block's run has zero DRC errors and an LVS match: the core is 50,523 um2, the pass device 778 um2, the divider 7,659 um2 and the latch 6,189 um2.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml`, `signoff run signoff/lipreg_erramp.toml` and the runs of the pass device, the divider, the latch and the power-good comparator (`signoff/lipreg_pass.toml`, `signoff/lipreg_divider.toml`, `signoff/lipreg_latch.toml`, `signoff/lipreg_pg.toml`), all from one `make test` of this revision. Every bench of the regulator simulates the error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm), the pass device, the divider, the latch and the power-good comparator as extracted from their layouts, with wire capacitance. The core and the pass device come from Magic's netlists with their parallel MOS fingers merged into one device each (`make pex`, scripts/merge_parallel.py), which carries the kit's mismatch for the merged area, gave the same start-up at tt and 1 mA to the last digit and takes about a third off each run. The kit buffers are the kit's own cell netlists, which give W and L only, with no junction areas and no wire or pin capacitance, and signoff labels the rows whose benches hold them "on the schematic". The five blocks are not yet assembled, so the top and the closed-loop benches add 10 to 20 fF of wire load on each control line, on n2, FBDIV, PGTAP, NB and PGCMP. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The whole-circuit benches drive VREF through 200 kOhm. Rows with samples use 10 or 30 fixed-seed mismatch samples, and the rows marked "mean and three sigma" or "mean less three sigma" are judged on the statistic of their 30 samples. All six runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own, as are the rows of the drawn blocks' runs. Each drawn block's run has zero DRC errors and an LVS match: the core is 58,609 um2, the pass device 778 um2, the divider 7,910 um2, the latch 6,189 um2 and the power-good comparator 8,165 um2.
 
 The light-load margin holds at yield level: at 50 uA the phase margin of 30 samples is at least 61.5 degrees, and mean less three sigma is 60.9 degrees at ss_cold and 59.97 at ff_hot, with the gain margin at 15.9 dB or more. With the output shorted through 1 Ohm the loop holds 3.70 to 5.60 mA. Stretch rows gate nothing:
 
@@ -143,7 +143,7 @@ make          # xschem netlists of every leaf, the five drawn blocks' GDS, the m
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider, the controller in d_cosim and the leaf currents after a long power-down at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed. `make layout-png` redraws the layout pictures from the GDS. `make flow` places and routes the controller with the stock OpenROAD flow into build/flow and prints its violations and worst slacks (doc/flow.rst). `make model-records` takes the model's parameters at the three corners and writes its calibration over 1000 offset draws and its load steps up to 2 mA into doc/model_records.rst. It reads the offset spread from the last `signoff run` (build/signoff/lipreg/spec/values.csv). The model is described in doc/model.rst. `make plots` draws the datasheet's curves and writes its table of characteristics (doc/characteristics.rst) from the last `signoff run` of the regulator.
+`make sim` runs the whole circuit at the typical corner and 1 mA and prints VOUT and the start-up time. `make checks` runs the block checks of the latch, the divider, the controller in d_cosim and the leaf currents after a long power-down at the typical corner, outside sign-off. `make crossings` runs the shortest bench of each block at the crossings of the ranges (`sim/crossings.toml`), and doc/crossings.rst keeps what it printed, last for the revision before the power-good output and the step detector. `make layout-png` redraws the layout pictures from the GDS. `make flow` places and routes the controller with the stock OpenROAD flow into build/flow and prints its violations and worst slacks (doc/flow.rst). `make model-records` takes the model's parameters at the three corners and writes its calibration over 1000 offset draws and its load steps up to 2 mA into doc/model_records.rst. It reads the offset spread from the last `signoff run` (build/signoff/lipreg/spec/values.csv). The model is described in doc/model.rst. `make plots` draws the datasheet's curves and writes its table of characteristics (doc/characteristics.rst) from the last `signoff run` of the regulator.
 
 ## Tools
 

@@ -2,6 +2,12 @@
 # Devices sit in horizontal bands. Every terminal rises on its own metal-2
 # strap (metal 4 from a MIM plate) into the channel above its band, where each
 # net has one metal-3 track. A band records its straps as {net x y layer}.
+# PITCHES (um)
+set gap       1.5    ;# between guarded devices, more than the n-well spacing
+set unit_gap  1.0    ;# between unguarded units of an array
+set track     0.7    ;# metal-3 tracks in a channel
+set column    1.0    ;# metal-4 columns of the spine
+
 set band_y 0.0
 set cursor 0.0
 set straps {}

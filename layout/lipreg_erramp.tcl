@@ -146,12 +146,6 @@ set generator {
     xsnake sky130_fd_pr__res_xhigh_po_0p35
 }
 
-# PITCHES (um)
-set gap       1.5    ;# between guarded devices, more than the n-well spacing
-set unit_gap  1.0    ;# between unguarded units of an array
-set track     0.7    ;# metal-3 tracks in a channel
-set column    1.0    ;# metal-4 columns of the spine
-
 # DRAWING
 # Primitives, then the bands and their channels of tracks
 source layout/draw.tcl

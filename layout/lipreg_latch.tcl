@@ -53,11 +53,6 @@ set generator {
     mim sky130_fd_pr__cap_mim_m3_1  res sky130_fd_pr__res_high_po_0p35
 }
 
-# PITCHES (um)
-set gap    1.5    ;# between guarded devices, more than the n-well spacing
-set track  0.7    ;# metal-3 tracks in a channel
-set column 1.0    ;# metal-4 columns of the spine
-
 # Primitives, then the bands and their channels of tracks
 source layout/draw.tcl
 source layout/bands.tcl

@@ -39,12 +39,6 @@ set generator {
     pfet sky130_fd_pr__pfet_01v8
 }
 
-# PITCHES (um)
-set gap       1.5    ;# between guarded devices, more than the n-well spacing
-set unit_gap  1.0    ;# between unguarded units of an array
-set track     0.7    ;# metal-3 tracks in a channel
-set column    1.0    ;# metal-4 columns of the spine
-
 source layout/draw.tcl
 source layout/bands.tcl
 source layout/mos.tcl

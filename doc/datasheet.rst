@@ -27,8 +27,8 @@ Features:
 - power-down with the trim code held, also with the clock stopped
 - power-good output, low through calibration, power-down and reset
 - error amplifier core, pass device, divider, latch and power-good
-  comparator drawn in Magic, each DRC clean and LVS matched: 58,609, 778,
-  7,910, 6,189 and 8,165 um2, 81,651 um2 of drawn blocks before assembly
+  comparator drawn in Magic, each DRC clean and LVS matched: 59,055, 778,
+  7,910, 6,189 and 8,165 um2, 82,097 um2 of drawn blocks before assembly
   (``signoff run`` of each block's configuration)
 - output current limited to 3.7 to 5.6 mA with the output shorted
 - controller in synthesisable SystemVerilog, placed and routed on sky130hd

@@ -727,7 +727,7 @@ The first drawing of the detector grew the core from 50,523 to 82,016 um2.
 Its sinks of L=16 filled a band 227 um wide, and VB's 4 pF hold capacitor
 widened a Miller band to 191 um, against 167 um before. The sinks are now
 units of L=4 in a band of their own, and VB's hold is 4 MOhm of xhigh_po and
-2 pF, placed in RC's band, with the same 8 us. The core is 58,609 um2.
+2 pF, placed in RC's band, with the same 8 us. The core was then 58,609 um2.
 
 A step detector in the VIN well fired on a line step
 ----------------------------------------------------

@@ -50,15 +50,15 @@ The model follows the loop's equations, and every parameter comes from a block r
 
 ## Results
 
-The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml`, `signoff run signoff/lipreg_erramp.toml` and the runs of the pass device, the divider, the latch and the power-good comparator (`signoff/lipreg_pass.toml`, `signoff/lipreg_divider.toml`, `signoff/lipreg_latch.toml`, `signoff/lipreg_pg.toml`), all from one `make test` of this revision. Every bench of the regulator simulates the error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm), the pass device, the divider, the latch and the power-good comparator as extracted from their layouts, with wire capacitance. The core and the pass device come from Magic's netlists with their parallel MOS fingers merged into one device each (`make pex`, scripts/merge_parallel.py), which carries the kit's mismatch for the merged area, gave the same start-up at tt and 1 mA to the last digit and takes about a third off each run. The kit buffers are the kit's own cell netlists, which give W and L only, with no junction areas and no wire or pin capacitance, and signoff labels the rows whose benches hold them "on the schematic". The five blocks are not yet assembled, so the top and the closed-loop benches add 10 to 20 fF of wire load on each control line, on n2, FBDIV, PGTAP, NB and PGCMP. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The whole-circuit benches drive VREF through 200 kOhm. Rows with samples use 10 or 30 fixed-seed mismatch samples, and the rows marked "mean and three sigma" or "mean less three sigma" are judged on the statistic of their 30 samples. All six runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own, as are the rows of the drawn blocks' runs. Each drawn block's run has zero DRC errors and an LVS match: the core is 58,609 um2, the pass device 778 um2, the divider 7,910 um2, the latch 6,189 um2 and the power-good comparator 8,165 um2.
+The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml`, `signoff run signoff/lipreg_erramp.toml` and the runs of the pass device, the divider, the latch and the power-good comparator (`signoff/lipreg_pass.toml`, `signoff/lipreg_divider.toml`, `signoff/lipreg_latch.toml`, `signoff/lipreg_pg.toml`), all from one `make test` of this revision. Every bench of the regulator simulates the error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm), the pass device, the divider, the latch and the power-good comparator as extracted from their layouts, with wire capacitance. The core and the pass device come from Magic's netlists with their parallel MOS fingers merged into one device each (`make pex`, scripts/merge_parallel.py), which carries the kit's mismatch for the merged area, gave the same start-up at tt and 1 mA to the last digit and takes about a third off each run. The kit buffers are the kit's own cell netlists, which give W and L only, with no junction areas and no wire or pin capacitance, and signoff labels the rows whose benches hold them "on the schematic". The five blocks are not yet assembled, so the top and the closed-loop benches add 10 to 20 fF of wire load on each control line, on n2, FBDIV, PGTAP, NB and PGCMP. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low). The whole-circuit benches drive VREF through 200 kOhm. Rows with samples use 10 or 30 fixed-seed mismatch samples, and the rows marked "mean and three sigma" or "mean less three sigma" are judged on the statistic of their 30 samples. All six runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own, as are the rows of the drawn blocks' runs. Each drawn block's run has zero DRC errors and an LVS match: the core is 59,055 um2, the pass device 778 um2, the divider 7,910 um2, the latch 6,189 um2 and the power-good comparator 8,165 um2.
 
-The light-load margin holds at yield level: at 50 uA the phase margin of 30 samples is at least 61.5 degrees, and mean less three sigma is 60.9 degrees at ss_cold and 59.97 at ff_hot, with the gain margin at 15.9 dB or more. With the output shorted through 1 Ohm the loop holds 3.70 to 5.60 mA. Stretch rows gate nothing:
+The light-load margin holds at yield level: at 50 uA the phase margin of 30 samples is at least @PMMC@ degrees, mean less three sigma is @PM3S@ degrees at worst, and the gain margin at mean less three sigma is @GM3S@ dB or more. With the output shorted through 1 Ohm the loop holds @ILIM@ mA. The step detector holds a load step of 50 uA to 2 mA in 1 us to a dip of @FU@ mV and the step back to @FO@ mV over the corners, and PG does not fall through either step. PG rises at @PGR@ V over the corners and @PG3@ V at mean and three sigma of 30 samples, with @PGH@ mV of hysteresis on the bench's ramp. Stretch rows gate nothing:
 
-- Quiescent current misses 15 uA (23.9 to 25.5 uA over 10 samples at tt). Three attempts are recorded in doc/failures.rst. The first stage, the feedforward amplifier, the references and the divider take about 10 uA, and the second stage needs about 12 uA to sink the gate current of 2 mA at ss_cold with a current limit above 3 mA.
-- The 60-degree margin is met at every corner and load without mismatch (64.0 degrees at worst, ff_hot and 50 uA). The aim of 60 degrees at mean less three sigma is missed by 0.04 degrees at ff_hot. With the pass device, divider and latch as schematics it read 59.8 degrees at ss_cold and 60.8 at ff_hot, and drawing them moved the worst case to ff_hot.
-- The drift at the trim's specified reach is 4.18 mV at worst against 4.2 mV over 30 samples, and mean and three sigma reach 4.24 mV.
+- Quiescent current misses 15 uA (@IQ@ uA over 10 samples at tt). Three attempts are recorded in doc/failures.rst. The first stage, the feedforward amplifier, the references and the divider take about 10 uA, the second stage needs about 12 uA to sink the gate current of 2 mA at ss_cold with a current limit above 3 mA, and the step detector and the power-good comparator take about 3.5 uA.
+- The 60-degree margin is met at every corner and load without mismatch (@PMW@ degrees at worst, ff_hot and 50 uA). The aim of 60 degrees at mean less three sigma is missed at @PM3S@ degrees (ss_cold). It read 59.97 degrees before the power-good comparator loaded the divider's tap and the step detector was added.
+- The fast step's aim of 30 mV is missed by its dip (@FU@ mV over the corners), and its step back meets it.
 
-The calibration rows (cal_error, cal_error_reenable, cal_code_repeat, regulation_mismatch) run 10 samples, because the trim bench takes about a minute a sample and 30 samples at three corners would nearly double the regulator's run. The calibration over 1000 offset draws per corner is the model's record (doc/model_records.rst). On 8 cores, with other work on the machine, the regulator's run took 12 minutes.
+The calibration rows (cal_error, cal_error_reenable, cal_code_repeat, regulation_mismatch) run 10 samples, because the trim bench takes about a minute a sample and 30 samples at three corners would nearly double the regulator's run. The calibration over 1000 offset draws per corner is the model's record (doc/model_records.rst). @CITIME@
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The calibration rows (cal_error, cal_error_reenable, cal_code_repeat, regulation
 |---|---|---|---|---|---|---|---|
 | Trim reach at the error amplifier's input, each way from mid-scale, extracted core alone | at least 15 | 20.354 | mV | ss_cold | 20.354 | 23.479 | met |
 
-The drawn blocks' own rows, each on the extracted block alone with 30 mismatch samples at each corner:
+The drawn blocks' own rows, each on the extracted block alone, with 30 mismatch samples at each corner (the power-good comparator's at ss_cold and ff_hot):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

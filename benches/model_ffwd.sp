@@ -11,12 +11,12 @@ ibias bias_supply ibias 1u
 xbias vin 0 ibias high pb nb ntrim lipreg_bias
 vfb fb 0 dc {fb_level} ac 1
 vcal cal 0 {cal_level}
-xffwd vin 0 vref fb vout pb cal high hold lipreg_ffwd
+xffwd vin 0 vref fb vout pb cal high lipreg_ffwd
 
 * GATE RESET
 * CAL is high for 10 us, the second leaf's gate hold is read after it falls.
 vcal_step cal_step 0 pwl(0 0 1u 0 1.005u {vdd} 11u {vdd} 11.005u 0)
-xreset vin 0 vref vref vout_reset pb cal_step high hold_reset lipreg_ffwd
+xreset vin 0 vref vref vout_reset pb cal_step high lipreg_ffwd
 vout_reset vout_reset 0 1.2
 
 .csparam vdd={vdd}

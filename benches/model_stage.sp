@@ -12,16 +12,16 @@ vout vout 0 1.2
 
 * GATE SINK AT THREE GATE LEVELS
 vgate_mid n2_mid 0 {vdd/2}
-xmid vin 0 n1 n2_mid pb 0 vout nb 0 lipreg_stage2
+xmid vin 0 n1 n2_mid pb 0 vout nb lipreg_stage2
 vgate_heavy n2_heavy 0 {gate_heavy}
-xheavy vin 0 n1 n2_heavy pb 0 vout nb 0 lipreg_stage2
+xheavy vin 0 n1 n2_heavy pb 0 vout nb lipreg_stage2
 vgate_light n2_light 0 {gate_light}
-xlight vin 0 n1 n2_light pb 0 vout nb 0 lipreg_stage2
+xlight vin 0 n1 n2_light pb 0 vout nb lipreg_stage2
 
 * CALIBRATION PULL-UP
 * n1 at VIN turns the sink off, so n2's source takes the pull-up alone.
 vgate_cal n2_cal 0 {vdd/2}
-xcal vin 0 vin n2_cal pb high vout nb 0 lipreg_stage2
+xcal vin 0 vin n2_cal pb high vout nb lipreg_stage2
 
 * FIRST-STAGE TAIL
 * With fb 0.3 V from VREF the pair steers its whole tail one way, which n1's

@@ -44,8 +44,8 @@ xbias vin_bias 0 ibias bias_en pb nb ntrim lipreg_bias
 xsw vin_calsw 0 fbdiv vref fb cal lipreg_calsw
 xs1 vin_stage1 0 vref fb n1 nd pb lipreg_stage1
 xdac vin_trimdac 0 nd n1 ntrim t0 t1 t2 t3 t4 cal lipreg_trimdac
-xs2 vin_stage2 0 n1 n2 pb cal vout nb hold lipreg_stage2
-xff vin_ffwd 0 vref fb vout pb cal bias_en hold lipreg_ffwd
+xs2 vin_stage2 0 n1 n2 pb cal vout nb lipreg_stage2
+xff vin_ffwd 0 vref fb vout pb cal bias_en lipreg_ffwd
 xcm vin_comp 0 vout n1 cal pb lipreg_comp
 xpass vin_pass 0 vout n2 cal bias_en lipreg_pass
 xdiv vout fbdiv pgtap 0 lipreg_divider

@@ -46,7 +46,7 @@ xoffset xdut.xanalog.xcore.nd 0 0 sky130_fd_pr__res_high_po W=0.35 L=1600
 
 .control
 save v(vin) v(en) v(done) v(vout) v(pg) i(vin) v(xdut.bias_en) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
-+ v(xdut.xanalog.xcore.xff_h) v(xdut.xanalog.xcore.hold)
++ v(xdut.xanalog.xcore.xff_h) v(xdut.xanalog.xcore.xff_hold)
 
 * The step is capped at 100 ns, not the 20 ns of the print step. The clock's
 * edges set the step while it runs, and with the clock stopped the cap alone
@@ -56,7 +56,7 @@ tran 20n 133u 0 100n
 * EVENTS
 * Each must be found, or the run is void. bias_en must fall without a clock.
 meas tran done_search when v(done)=0.9 rise=1 to=47u
-meas tran hold_search when v(xdut.xanalog.xcore.hold)=0.9 fall=1 from=34u to=47u
+meas tran hold_search when v(xdut.xanalog.xcore.xff_hold)=0.9 fall=1 from=34u to=47u
 meas tran en_off when v(en)=0.9 fall=1
 meas tran bias_off when v(xdut.bias_en)=0.9 fall=1 from=47u to=50u
 meas tran done_off when v(done)=0.9 fall=1 from=47u to=50u
@@ -68,7 +68,7 @@ meas tran done_wake when v(done)=0.9 rise=1 from=107u
 * FEEDFORWARD RESET TIMER
 * HOLD must fall after en falls the second time, so the power-down starts
 * while the timer runs, and H must then be pulled low.
-meas tran hold_early_off when v(xdut.xanalog.xcore.hold)=0.9 fall=1 from=65.5u to=70u
+meas tran hold_early_off when v(xdut.xanalog.xcore.xff_hold)=0.9 fall=1 from=65.5u to=70u
 meas tran timer_entry find v(xdut.xanalog.xcore.xff_h) at=65.4u
 meas tran timer_asleep max v(xdut.xanalog.xcore.xff_h) from=66.5u to=106u
 

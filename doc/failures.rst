@@ -812,17 +812,3 @@ columns pinned over the mirror's output device, the pair's drains on the
 middle stripe, a smaller second-stage device and a tail of 0.25 uA brought it
 to 3.6 us (same run). A second-stage current ratio also left -0.1 to -0.2 mV
 of systematic offset, which that device's W and L now cancel.
-
-Start-up and wake slowed at full load by the step detector
-----------------------------------------------------------
-
-The first full run with the detector read 39.7 us from enable to VOUT within
-1 % at ss_cold and 2 mA, against 36.0 us before, and 19.7 us for a wake
-against 16.5 us, under a 20 us limit (the clean clone's sign-off run of the
-revision before this fix). VOUT's rise after CAL falls runs far ahead of VB's
-8 us hold, so the rise detector took its 3 uA from node C all through the
-rise, and the gate sink that 2 mA needs came late. The switch SH now shorts
-VB's hold resistor while the feedforward's HOLD runs, 9 us from CAL's fall,
-so VB follows the rise. The same bench reads 38.4 us and 18.3 us (wake and
-startup benches at ss_cold and 2 mA). A rise detector of 1 or 2 uA instead
-gave 16.4 to 16.7 us, but let the fast step's overshoot reach 39 to 45 mV.

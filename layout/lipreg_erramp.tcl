@@ -78,7 +78,6 @@ set devices {
     stage2  XSO   nfet  0.5  4     1  5  {DO NB VSS VSS}
     stage2  XBD   nfet  0.5  0.5   1  1  {BD BD VSS VSS}
     stage2  XBB   nfet  0.5  4     1  1  {BD NB VSS VSS}
-    stage2  XSH   nfet  1    0.15  1  1  {VR HOLD VB VSS}
     stage2  XBM   nfet  0.5  0.5  12  1  {N2 BD VSS VSS}
     stage2  XBO   nfet  4    0.5   1  1  {C DO BL VSS}
     stage2  XBL   nfet  2    4     1  3  {BL NB VSS VSS}
@@ -133,8 +132,8 @@ set portmap {
     calsw   {VIN VIN VSS VSS FBDIV FBDIV VREF VREF FB FB CAL CAL}
     stage1  {VIN VIN VSS VSS VREF VREF FB FB N1 N1 ND ND PB PB}
     trimdac {VIN VIN VSS VSS ND ND N1 N1 NTRIM NTRIM T0 T0 T1 T1 T2 T2 T3 T3 T4 T4 CAL CAL}
-    stage2  {VIN VIN VSS VSS N1 N1 N2 N2 PB PB CAL CAL VOUT VOUT NB NB HOLD HOLD}
-    ffwd    {VIN VIN VSS VSS VREF VREF FB FB VOUT VOUT PB PB CAL CAL BIAS_EN BIAS_EN HOLD HOLD}
+    stage2  {VIN VIN VSS VSS N1 N1 N2 N2 PB PB CAL CAL VOUT VOUT NB NB}
+    ffwd    {VIN VIN VSS VSS VREF VREF FB FB VOUT VOUT PB PB CAL CAL BIAS_EN BIAS_EN}
     comp    {VIN VIN VSS VSS VOUT VOUT N1 N1 CAL CAL PB PB}
 }
 set ports {VIN VSS VREF FBDIV IBIAS BIAS_EN CAL T0 T1 T2 T3 T4 VOUT N2 NB}
@@ -444,7 +443,7 @@ end_band 0.6 {stage2.C - VSS N2}
 # swing sets the boost's delay and N2 is a strong node. VB's hold resistor
 # and capacitor share the band of RC.
 band
-foreach name {XREP XCGU XCGO XBU XBB XBD XBM XBL XSH} { place stage2 $name }
+foreach name {XREP XCGU XCGO XBU XBB XBD XBM XBL} { place stage2 $name }
 end_band
 
 band

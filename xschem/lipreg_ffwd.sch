@@ -182,7 +182,6 @@ C {devices/iopin.sym} 120 -840 0 0 {name=p5 lab=VOUT sim_pinnumber=5}
 C {devices/ipin.sym} 100 -800 0 0 {name=p6 lab=PB sim_pinnumber=6}
 C {devices/ipin.sym} 100 -760 0 0 {name=p7 lab=CAL sim_pinnumber=7}
 C {devices/ipin.sym} 100 -720 0 0 {name=p8 lab=BIAS_EN sim_pinnumber=8}
-C {devices/opin.sym} 120 -680 0 0 {name=p9 lab=HOLD sim_pinnumber=9}
 C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=T

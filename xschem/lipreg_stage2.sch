@@ -98,7 +98,6 @@ C {devices/ipin.sym} 100 -840 0 0 {name=p5 lab=PB sim_pinnumber=5}
 C {devices/ipin.sym} 100 -800 0 0 {name=p6 lab=CAL sim_pinnumber=6}
 C {devices/iopin.sym} 120 -760 0 0 {name=p7 lab=VOUT sim_pinnumber=7}
 C {devices/ipin.sym} 100 -720 0 0 {name=p8 lab=NB sim_pinnumber=8}
-C {devices/ipin.sym} 100 -680 0 0 {name=p9 lab=HOLD sim_pinnumber=9}
 C {devices/lab_pin.sym} 260 -800 0 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 260 -160 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 0 {name=IB
@@ -591,24 +590,3 @@ C {devices/lab_pin.sym} 3480 -530 0 1 {name=l149 sig_type=std_logic lab=BD}
 C {devices/lab_pin.sym} 3440 -500 0 0 {name=l150 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 3480 -470 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3480 -500 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {SH shorts RH while the feedforward's HOLD runs,
-9 us from CAL's fall, so VB follows the start-up
-and the wake, and the detector stays quiet then} 2560 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2780 -420 0 1 {name=SH
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2760 -450 0 0 {name=l153 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 2800 -420 0 1 {name=l154 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} 2760 -390 0 0 {name=l155 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 2760 -420 0 0 {name=l156 sig_type=std_logic lab=VSS}

@@ -27,10 +27,10 @@ Features:
 - power-down with the trim code held, also with the clock stopped
 - power-good output, low through calibration, power-down and reset
 - error amplifier core, pass device, divider, latch and power-good
-  comparator drawn in Magic, each DRC clean and LVS matched: 59,055, 778,
-  7,910, 6,189 and 8,165 um2, 82,097 um2 of drawn blocks before assembly
+  comparator drawn in Magic, each DRC clean and LVS matched: 58,609, 778,
+  7,910, 6,189 and 8,165 um2, 81,651 um2 of drawn blocks before assembly
   (``signoff run`` of each block's configuration)
-- output current limited to 3.7 to 5.6 mA with the output shorted
+- output current limited to 3.7 to 5.7 mA with the output shorted
 - controller in synthesisable SystemVerilog, placed and routed on sky130hd
 
 .. figure:: lipreg_erramp_layout.png
@@ -193,10 +193,10 @@ Output current limit
 The loop limits the output current by itself. With the output shorted, n1
 falls, M5 turns off, and the second stage sinks its largest current from the
 gate node, about 200 uA, which the replica ratio of 24 scales to the pass
-device. With the output shorted to VSS through 1 Ohm the loop holds 3.70 to
-4.20 mA at ss_cold, 4.25 to 5.12 mA at tt and 4.69 to 5.60 mA at ff_hot over
-30 mismatch samples (short bench of the sign-off run), so the pass device
-and the supply see at most 2.8 times the full load. The limit is not a
+device. With the output shorted to VSS through 1 Ohm the loop holds 3.66 to
+5.74 mA over the corners and 30 mismatch samples (short bench of the
+sign-off run), so the pass device and the supply see at most 2.9 times the
+full load. The limit is not a
 protected state: VIN carries the limit for as long as the short lasts.
 
 Power good
@@ -222,25 +222,25 @@ offset at the tap, one sigma.
      - Value
    * - Rising threshold
      - VOUT ramped at 0.5 mV/us, three corners
-     - @RISE_CORNERS@
+     - 1.1164 to 1.1168 V
    * - Rising threshold with mismatch
      - 30 samples at ss_cold and ff_hot, mean and three sigma
-     - @RISE_3SIGMA@
+     - 1.1118 to 1.1211 V (1.114 to 1.1195 V per sample)
    * - Hysteresis, rising less falling threshold
      - three corners
-     - @HYST@
+     - 16.9 to 25.3 mV, 13.7 to 20.9 mV of it static (leaf run)
    * - PG low after VOUT drops to 1.05 V
      - step from 1.2 V, three corners
-     - @FALL@
+     - 1.6 to 3.7 us
    * - PG low after the output is shorted
      - 30 samples at each corner
-     - @SHORT@
+     - 1.0 to 2.0 us
    * - Enable to PG high
      - 50 uA and 2 mA, three corners
-     - @START@
+     - 37.0 to 38.5 us
    * - Comparator supply current
      - PG high and low, three corners
-     - @SUPPLY@
+     - 0.37 to 0.38 uA
 
 The step benches count no fall of PG through the load steps of 50 uA to
 1 mA in 5 us and 50 uA to 2 mA in 1 us, PG is below 0.1 of VIN in
@@ -264,8 +264,8 @@ against VB: one trips when VOUT falls 10 mV faster than VB follows and pulls
 the pass gate down through a 1:12 mirror, the other trips when VOUT rises
 8 mV and takes up to 3 uA from the second stage's internal node, so the gate
 sink eases. Both rest off, so the small-signal loop does not include them.
-A load step from 50 uA to 2 mA in 1 us dips VOUT by @FAST_UNDER@ and the
-step back overshoots by @FAST_OVER@ over the corners (step bench), against
+A load step from 50 uA to 2 mA in 1 us dips VOUT by 32.9 to 35.1 mV and the
+step back overshoots by 22.6 to 28.6 mV over the corners (step bench), against
 50 to 56 mV without the detector.
 
 Typical curves
@@ -401,29 +401,28 @@ current itself is not counted.
      - lipreg-autotrim, tt
    * - DC loop gain
      - 74 dB
-     - 81.7 dB at 50 uA, 66.9 dB at 1 mA, 60.2 dB at 2 mA
+     - 81.5 dB at 50 uA, 66.9 dB at 1 mA, 60.1 dB at 2 mA
    * - Unity-gain frequency
      - 21.9 MHz
-     - 3.19 MHz at 50 uA, 7.09 MHz at 1 mA
+     - 3.20 MHz at 50 uA, 7.16 MHz at 1 mA
    * - Phase margin
      - 52 degrees
-     - 65.0 degrees at 50 uA, 75.7 at 1 mA
+     - 67.3 degrees at 50 uA, 75.9 at 1 mA
    * - Load capacitance
      - 300 pF
      - 500 pF
    * - Power
      - 0.24 mW
-     - 0.045 mW (24.7 uA at 1.8 V)
+     - 0.049 to 0.054 mW (27.4 to 30.1 uA at 1.8 V)
    * - UGF times load over power
      - about 27,400 MHz·pF/mW
-     - 35,900 at 50 uA, 79,500 at 1 mA (MHz·pF/mW)
+     - 29,600 at 50 uA, 66,300 at 1 mA (MHz·pF/mW), at 0.054 mW
 
 Our figures are from the loop bench of the sign-off run (rows loop_dc_gain,
-loop_unity_frequency and phase_margin) and from the iq bench at tt without
-mismatch (`signoff sim signoff/lipreg.toml iq --corner tt --samples 0`). The
+loop_unity_frequency and phase_margin) and from the iq bench's 10 samples at
+tt, all of the clean clone's sign-off run. The
 paper's figures are those of its own three-stage amplifier, as quoted above.
-At 2 mA the pass device's gain falls, which leaves the loop gain at 57.5 to
-60.2 dB over the corners.
+At 2 mA the pass device's gain falls, which leaves the loop gain near 60 dB.
 
 Limits of use
 -------------

@@ -401,7 +401,7 @@ comparator extracted. The README's table gives every row from that run.
        divider's sheet was edited again for the recut of finding 34.
      - ``make`` from a clean clone, in CI, builds every netlist from the
        sheets alone
-     - @F28@
+     - The clean clone's CI built every leaf's netlist from its sheet, and all six configurations ended SIGNOFF PASS.
    * - 29. A step from 50 uA to 2 mA in 1 us dips VOUT 50 to 56 mV, because
        n1 must move about 90 mV and only Cm and the first stage move it.
      - serious
@@ -413,7 +413,7 @@ comparator extracted. The README's table gives every row from that run.
      - step bench, rows fast_undershoot and fast_overshoot (at most 40 mV,
        aim 30) and pg_step_drops, with the margin, current-limit and
        quiescent rows
-     - @F29@
+     - Dip 32.9 to 35.1 mV and overshoot 22.6 to 28.6 mV at the three corners, against 50 to 56 and 47 to 52 before; no fall of PG. Phase margin 66.1 degrees at worst and 58.5 at mean less three sigma, gain margin 13.7 dB at mean less three sigma, current limit 3.66 to 5.74 mA, quiescent current 27.4 to 30.1 uA at tt. The aim of 30 mV is missed by the dip (stretch), and start-up and wake at 2 mA are slower (doc/failures.rst).
    * - 30. Below 50 uA the margin falls to about 40 degrees, and no row
        holds it.
      - moderate
@@ -422,7 +422,7 @@ comparator extracted. The README's table gives every row from that run.
        revision does not have yet. The no-load margin stays a reported row.
      - loop bench, row phase_margin_no_load (reported, 30 samples at ss_cold
        and ff_hot)
-     - @F30@
+     - 41.2 to 50.5 degrees over the samples; the datasheet's limits of use and the README say 50 uA is the minimum load.
    * - 31. The datasheet says two points of the SMGFC scheme were changed
        and lists three.
      - minor
@@ -439,7 +439,7 @@ comparator extracted. The README's table gives every row from that run.
      - pg bench, rows pg_rise, pg_rise_mismatch and pg_rise_3sigma; the
        divider's own rows for FB and PGTAP; the loop, regulation and trim
        rows on the recut divider
-     - @F34@
+     - PG rises at 1.1164 to 1.1168 V over the corners and 1.1118 to 1.1211 V at mean and three sigma of 30 samples. FB's ratio error is -0.079 to +0.089 % and PGTAP's -0.080 to +0.084 % at mean and three sigma on the extracted divider. VOUT after calibration reads 1.1945 to 1.1997 V, and every loop, regulation and trim row is met.
    * - 35. A comparator of a few um2 per device cannot hold the threshold
        at three sigma, a symmetric hysteresis moves the rising threshold,
        and the falling threshold sits near the fast step's dip.
@@ -452,7 +452,7 @@ comparator extracted. The README's table gives every row from that run.
      - the comparator's own run (rows rising_offset and its three-sigma
        row, 30 samples at three corners); pg bench rows with 30 samples;
        pg_step_drops on the step bench
-     - @F35@
+     - Rising trip at the tap -3.28 to +3.48 mV at mean and three sigma (limit 4.2), 0.11 to 0.27 mV without mismatch; hysteresis 7.4 to 11.2 mV at the tap on the leaf and 16.9 to 25.3 mV at VOUT on the pg bench; no PG fall through the steps, whose dip stays above 1.16 V.
    * - 39. The new whole-circuit rows would push CI past 30 minutes.
      - moderate
      - Threshold statistics run on the pg bench (divider, comparator and
@@ -461,5 +461,5 @@ comparator extracted. The README's table gives every row from that run.
        whole-circuit decks settle to 60 us under a 100 ns step cap, and the
        drawn blocks' runs yield their cores to the regulator's.
      - a clean clone's .ci/run on 8 cores
-     - @F39@
+     - 19.5 minutes for the run of this revision's figures, with the tests and six configurations side by side and every sample, corner and row of the specification kept.
 

@@ -727,7 +727,7 @@ The first drawing of the detector grew the core from 50,523 to 82,016 um2.
 Its sinks of L=16 filled a band 227 um wide, and VB's 4 pF hold capacitor
 widened a Miller band to 191 um, against 167 um before. The sinks are now
 units of L=4 in a band of their own, and VB's hold is 4 MOhm of xhigh_po and
-2 pF, placed in RC's band, with the same 8 us. The core was then 58,609 um2.
+2 pF, placed in RC's band, with the same 8 us. The core is 58,609 um2.
 
 A step detector in the VIN well fired on a line step
 ----------------------------------------------------
@@ -812,3 +812,20 @@ columns pinned over the mirror's output device, the pair's drains on the
 middle stripe, a smaller second-stage device and a tail of 0.25 uA brought it
 to 3.6 us (same run). A second-stage current ratio also left -0.1 to -0.2 mV
 of systematic offset, which that device's W and L now cancel.
+
+Start-up and wake slowed at full load by the step detector
+----------------------------------------------------------
+
+With the detector, enable to VOUT within 1 % at ss_cold and 2 mA takes
+39.7 us against 36.0 us before, and a wake 19.7 us against 16.5 us, under a
+20 us limit (this revision's sign-off run). VOUT's rise after CAL falls runs
+far ahead of VB's 8 us hold, so the rise detector takes its 3 uA from node C
+through the rise, and the gate sink that 2 mA needs comes late. A rise
+detector of 1 or 2 uA gave 16.4 to 16.7 us but let the fast step's
+overshoot reach 39 to 45 mV (wake, startup and step benches at ss_cold and
+2 mA). A switch that shorted VB's hold resistor while the feedforward's
+HOLD runs gave 18.3 us, but the clean clone's run then read 26 to 34 uA of
+quiescent current over 30 samples at tt (37.1 uA at mean and three sigma,
+against 35) and 37.7 degrees of margin on one sample at ff_hot, so it was
+taken out. The wake row is met with 0.3 us to spare, and the start-up's
+pace at full load stays open.

@@ -829,3 +829,14 @@ quiescent current over 30 samples at tt (37.1 uA at mean and three sigma,
 against 35) and 37.7 degrees of margin on one sample at ff_hot, so it was
 taken out. The wake row is met with 0.3 us to spare, and the start-up's
 pace at full load stays open.
+
+Power-good hysteresis read through the comparator's delay
+---------------------------------------------------------
+
+The first pg bench ramped VOUT at 0.5 mV/us, and the comparator's delay at
+small overdrive lifted the rising threshold and lowered the falling one by
+about 5 mV each: the hysteresis read 29.7 mV at ff_hot against its 30 mV
+limit, while the leaf's own bench gave 20 mV at VOUT (pg bench at the three
+corners, and the regulator's run before the change). The bench now crosses
+each threshold's window at 0.25 mV/us and reads 16.9 to 25.3 mV (the clean
+clone's run of this revision).

@@ -782,8 +782,8 @@ The kit scales nfet mismatch by its length and width factors (1.11 at
 L=0.5), and a pair of 16 um2 on PGTAP reached 4.6 mV at mean and three sigma
 against the 4.2 mV row. Seeds 1 to 30 also gave 1.2 to 1.3 times the sigma
 of 100 samples. The tap's device is now 22 um2 against three times that on
-VREF, at the same density, and the row reads -3.43 to +3.30 mV at mean and
-three sigma (same run).
+VREF, at the same density, and the row reads -3.28 to +3.48 mV at mean and
+three sigma at ss_cold and ff_hot (the clean clone's run of this revision).
 
 Power-good chatter
 ------------------

@@ -358,6 +358,7 @@ BB bleeds one unit from BD, so BU's leakage
 at ff, 85 C with DU 60 mV under VOUT never
 reaches BM; at no load the gate's pull-up is
 weaker than BM would be and VOUT latched high
+BD is one unit of BM's size, so BM mirrors it 1:12
 BM x12 sinks up to about 100 uA from N2
 while VOUT is more than 14 mV low
 BO takes up to 3 uA (BL) from C while VOUT

@@ -179,9 +179,13 @@ from their layouts, with
 wire capacitance, the core and the pass device with their parallel MOS
 fingers merged. The kit buffers are the kit's cell netlists, which carry no
 junction areas or wire capacitance, and 10 to 20 fF stands for each wire
-between the blocks, which are not yet assembled. VREF is driven through 200 kOhm. The
-controller runs as its RTL in d_cosim. Rows marked stretch gate
-nothing. The flow's rows time the routed controller at the kit's slow and
+between the blocks, which are not yet assembled. The whole-circuit benches
+(startup, iq, trim and wake), the pg bench and the trim_drift bench drive
+VREF through 200 kOhm, and the loop, supply-rejection, load-step and noise
+benches, with the short, tail and trim_span benches, drive it through
+1 kOhm. The startup and wake benches load VOUT with a resistor that draws
+the load current at 1.2 V. The controller runs as its RTL in d_cosim. Rows
+marked stretch gate nothing. The flow's rows time the routed controller at the kit's slow and
 fast Liberty within one run, and the logic rows run the RTL in Icarus, so they
 show under tt only.
 
@@ -221,13 +225,15 @@ offset at the tap, one sigma.
      - Condition
      - Value
    * - Rising threshold
-     - VOUT ramped at 0.5 mV/us, three corners
+     - VOUT ramped at 0.25 mV/us, three corners
      - 1.1164 to 1.1168 V
    * - Rising threshold with mismatch
      - 30 samples at ss_cold and ff_hot, mean and three sigma
      - 1.1118 to 1.1211 V (1.114 to 1.1195 V per sample)
    * - Hysteresis, rising less falling threshold
-     - three corners
+     - the same ramp, three corners; the figure includes the comparator's
+       delay, so it grows with a faster ramp (29.7 mV at ff_hot on
+       0.5 mV/us, doc/failures.rst)
      - 16.9 to 25.3 mV, 13.7 to 20.9 mV of it static (leaf run)
    * - PG low after VOUT drops to 1.05 V
      - step from 1.2 V, three corners
@@ -294,8 +300,8 @@ Typical curves
 .. figure:: psrr.png
    :width: 70 %
 
-   Supply rejection at 1 mA against frequency at each corner (psrr bench of
-   the sign-off run).
+   Supply rejection at 1 mA against frequency at each corner, VREF through
+   1 kOhm (psrr bench of the sign-off run).
 
 .. figure:: calibration.png
    :width: 70 %
@@ -431,10 +437,17 @@ Limits of use
   there up. Loads below it belong to the retention mode, which is not part
   of this revision. The loop stays stable with only the divider's current as
   load, and the no-load phase margin is reported (row phase_margin_no_load).
+- The start-up and wake times hold for a load whose current falls with VOUT,
+  such as a resistor. The step detector's rise path slows the climb to full
+  load, so at the fast corner with 1.62 V in at 0 C a 2 mA load that keeps
+  its current as VOUT rises misses the 100 us start-up and the 20 us wake,
+  and a 2 mA resistor can miss 100 us there on a part with adverse mismatch.
 - VREF may come through up to 200 kOhm. It drives gates only, and the Rm-Cm
   node is held from the core's own level during calibration. Against 1 kOhm
   the error after calibration moves by 0.007 mV at most over 30 samples
-  (trim bench at the three corners).
+  (trim bench at the three corners). The supply-rejection rows are read
+  with VREF through 1 kOhm, and a 200 kOhm source lowers the supply
+  rejection.
 - A wake with a kept code does not search again. The trim step rises about
   13 % from 0 to 85 C, so a part whose offset lies beyond the specified trim
   reach of ±15 mV at the input should enable with keep low after a large

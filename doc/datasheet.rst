@@ -185,9 +185,9 @@ VREF through 200 kOhm, and the loop, supply-rejection, load-step and noise
 benches, with the short, tail and trim_span benches, drive it through
 1 kOhm. The startup and wake benches load VOUT with a resistor that draws
 the load current at 1.2 V. The controller runs as its RTL in d_cosim. Rows
-marked stretch gate nothing. The flow's rows time the routed controller at the kit's slow and
-fast Liberty within one run, and the logic rows run the RTL in Icarus, so they
-show under tt only.
+marked stretch gate nothing. The flow's rows time the routed controller at
+the kit's slow and fast Liberty within one run, and the logic rows run the
+RTL in Icarus, so they show under tt only.
 
 .. include:: characteristics.rst
 
@@ -300,8 +300,8 @@ Typical curves
 .. figure:: psrr.png
    :width: 70 %
 
-   Supply rejection at 1 mA against frequency at each corner, VREF through
-   1 kOhm (psrr bench of the sign-off run).
+   Supply rejection at 1 mA against frequency at each corner (psrr bench of
+   the sign-off run).
 
 .. figure:: calibration.png
    :width: 70 %

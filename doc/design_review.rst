@@ -461,5 +461,5 @@ comparator extracted. The README's table gives every row from that run.
        whole-circuit decks settle to 60 us under a 100 ns step cap, and the
        drawn blocks' runs yield their cores to the regulator's.
      - a clean clone's .ci/run on 8 cores
-     - 19.5 minutes for the run of this revision's figures, with the tests and six configurations side by side and every sample, corner and row of the specification kept.
+     - 18.7 minutes on commit 89c1df9, the run of this revision's figures (28.0 minutes on cd29446, which changed documents only, in a later session), with the tests and six configurations side by side and every sample, corner and row of the specification kept.
 

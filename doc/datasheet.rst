@@ -437,11 +437,12 @@ Limits of use
   there up. Loads below it belong to the retention mode, which is not part
   of this revision. The loop stays stable with only the divider's current as
   load, and the no-load phase margin is reported (row phase_margin_no_load).
-- The start-up and wake times hold for a load whose current falls with VOUT,
-  such as a resistor. The step detector's rise path slows the climb to full
-  load, so at the fast corner with 1.62 V in at 0 C a 2 mA load that keeps
-  its current as VOUT rises misses the 100 us start-up and the 20 us wake,
-  and a 2 mA resistor can miss 100 us there on a part with adverse mismatch.
+- The start-up time holds for a load whose current falls with VOUT, such as
+  a resistor. The step detector's rise path slows the climb to full load at
+  the fast corner with 1.62 V in at 0 C. There a wake at 2 mA misses 20 us
+  with a resistor too, a 2 mA load that keeps its current as VOUT rises also
+  misses the 100 us start-up, and a 2 mA resistor can miss 100 us on a part
+  with adverse mismatch.
 - VREF may come through up to 200 kOhm. It drives gates only, and the Rm-Cm
   node is held from the core's own level during calibration. Against 1 kOhm
   the error after calibration moves by 0.007 mV at most over 30 samples

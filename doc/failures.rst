@@ -827,8 +827,8 @@ overshoot reach 39 to 45 mV (wake, startup and step benches at ss_cold and
 HOLD runs gave 18.3 us, but the clean clone's run then read 26 to 34 uA of
 quiescent current over 30 samples at tt (37.1 uA at mean and three sigma,
 against 35) and 37.7 degrees of margin on one sample at ff_hot, so it was
-taken out. The wake row is met with 0.3 us to spare, and the start-up's
-pace at full load stays open.
+taken out. The wake row is met at the three corners with 0.3 us to spare,
+and the start-up's pace at full load stays open (datasheet, Limits of use).
 
 Power-good hysteresis read through the comparator's delay
 ---------------------------------------------------------

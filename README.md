@@ -52,7 +52,7 @@ The model follows the loop's equations, and every parameter comes from a block r
 
 The tables are signoff's spec/table.md from `signoff run signoff/lipreg.toml`, `signoff run signoff/lipreg_erramp.toml` and the runs of the pass device, the divider, the latch and the power-good comparator (`signoff/lipreg_pass.toml`, `signoff/lipreg_divider.toml`, `signoff/lipreg_latch.toml`, `signoff/lipreg_pg.toml`), all from the clean clone's `.ci/run` of this revision (commit 89c1df9). Every bench of the regulator simulates the error amplifier core (`lipreg_erramp`, with its trim DAC and Rm-Cm), the pass device, the divider, the latch and the power-good comparator as extracted from their layouts, with wire capacitance. The core and the pass device come from Magic's netlists with their parallel MOS fingers merged into one device each (`make pex`, scripts/merge_parallel.py), which carries the kit's mismatch for the merged area, gave the same start-up at tt and 1 mA to the last digit and takes about a third off each run. The kit buffers are the kit's own cell netlists, which give W and L only, with no junction areas and no wire or pin capacitance, and signoff labels the rows whose benches hold them "on the schematic". The five blocks are not yet assembled, so the top and the closed-loop benches add 10 to 20 fF of wire load on each control line, on n2, FBDIV, PGTAP, NB and PGCMP. The controller runs as its RTL in d_cosim, the model row compares the real-number model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from the routed controller. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 85 C, passives low). VREF comes through 200 kOhm on the whole-circuit benches and through 1 kOhm on the loop, supply-rejection, load-step and noise benches; the datasheet's Electrical characteristics list each bench's source. Rows with samples use 10 or 30 fixed-seed mismatch samples, and the rows marked "mean and three sigma" or "mean less three sigma" are judged on the statistic of their 30 samples. All six runs end SIGNOFF PASS, with every planted fault caught, and signoff/pending is empty. The rows after the flow's hold slack are the project's own, as are the rows of the drawn blocks' runs. Each drawn block's run has zero DRC errors and an LVS match: the core is 58,609 um2, the pass device 778 um2, the divider 7,910 um2, the latch 6,189 um2 and the power-good comparator 8,165 um2.
 
-The light-load margin holds at yield level: at 50 uA the phase margin of 30 samples is at least 60.6 degrees, mean less three sigma is 58.5 degrees at worst, and the gain margin at mean less three sigma is 13.7 dB or more. With the output shorted through 1 Ohm the loop holds 3.66 to 5.74 mA. The step detector holds a load step of 50 uA to 2 mA in 1 us to a dip of 32.9 to 35.1 mV and the step back to 22.6 to 28.6 mV over the corners, and PG does not fall through either step. Its rise path slows the climb to full load after calibration: start-up and wake at ss_cold and 2 mA take 39.7 and 19.7 us, against 36.0 and 16.5 us before, and the wake's limit is 20 us (doc/failures.rst). These are with a resistor drawing 2 mA at 1.2 V: at the fast corner with 1.62 V in at 0 C a load that keeps drawing 2 mA as VOUT rises misses the 100 us start-up and the 20 us wake (datasheet, Limits of use). PG rises at 1.1164 to 1.1168 V over the corners and 1.1118 to 1.1211 V at mean and three sigma of 30 samples, with 16.9 to 25.3 mV of hysteresis on the bench's 0.25 mV/us ramp (datasheet, Power good). Stretch rows gate nothing:
+The light-load margin holds at yield level: at 50 uA the phase margin of 30 samples is at least 60.6 degrees, mean less three sigma is 58.5 degrees at worst, and the gain margin at mean less three sigma is 13.7 dB or more. With the output shorted through 1 Ohm the loop holds 3.66 to 5.74 mA. The step detector holds a load step of 50 uA to 2 mA in 1 us to a dip of 32.9 to 35.1 mV and the step back to 22.6 to 28.6 mV over the corners, and PG does not fall through either step. Its rise path slows the climb to full load after calibration: start-up and wake at ss_cold and 2 mA take 39.7 and 19.7 us, against 36.0 and 16.5 us before, and the wake's limit is 20 us (doc/failures.rst). These are with a resistor drawing 2 mA at 1.2 V. At the fast corner with 1.62 V in at 0 C a 2 mA wake misses 20 us with that resistor as well, and a load that keeps drawing 2 mA as VOUT rises misses the 100 us start-up too (datasheet, Limits of use). PG rises at 1.1164 to 1.1168 V over the corners and 1.1118 to 1.1211 V at mean and three sigma of 30 samples, with 16.9 to 25.3 mV of hysteresis on the bench's 0.25 mV/us ramp (datasheet, Power good). Stretch rows gate nothing:
 
 - Quiescent current misses 15 uA (27.4 to 30.1 uA over 10 samples at tt). Three attempts are recorded in doc/failures.rst. The first stage, the feedforward amplifier, the references and the divider take about 10 uA, the second stage needs about 12 uA to sink the gate current of 2 mA at ss_cold with a current limit above 3 mA, and the step detector and the power-good comparator take about 3.5 uA.
 - The 60-degree margin is met at every corner and load without mismatch (66.1 degrees at worst, ff_hot and 50 uA). The aim of 60 degrees at mean less three sigma is missed at 58.5 degrees (ss_cold). It read 59.97 degrees before the power-good comparator loaded the divider's tap and the step detector was added.

@@ -442,7 +442,10 @@ Limits of use
   the fast corner with 1.62 V in at 0 C. There a wake at 2 mA misses 20 us
   with a resistor too, a 2 mA load that keeps its current as VOUT rises also
   misses the 100 us start-up, and a 2 mA resistor can miss 100 us on a part
-  with adverse mismatch.
+  with adverse mismatch. On the wake and startup benches there, run until
+  VOUT settles, a wake takes 14.9 us at 50 uA, 15.2 us at 1 mA and 86.4 us
+  at 2 mA, and the start-up at 2 mA takes 86.4 us with the resistor and
+  119.2 us with a current sink (doc/failures.rst).
 - VREF may come through up to 200 kOhm. It drives gates only, and the Rm-Cm
   node is held from the core's own level during calibration. Against 1 kOhm
   the error after calibration moves by 0.007 mV at most over 30 samples

@@ -830,6 +830,24 @@ against 35) and 37.7 degrees of margin on one sample at ff_hot, so it was
 taken out. The wake row is met at the three corners with 0.3 us to spare,
 and the start-up's pace at full load stays open (datasheet, Limits of use).
 
+Wake and start-up at the fast corner with 1.62 V in at 0 C
+----------------------------------------------------------
+
+At ff with passives low, 1.62 V in, 0 C and a 2 mA resistor, a wake at the
+kept code reaches 1.2 V within 1 % 86.4 us after en, against 20 us, and the
+start-up takes 86.4 us, or 119.2 us with a 2 mA current sink, against
+100 us. done rises 11.3 us after en, so the rest is VOUT's climb after
+calibration, the slow climb of the note above. It shows at 2 mA only: the
+wake takes 14.9 us at 50 uA and 15.2 us at 1 mA there, and the pass device
+has least headroom at 2 mA with 1.62 V in. The cause was not traced further.
+The wake and startup benches run at the three sign-off corners and end at
+133 and 60 us, so they never met this case. The figures come from
+``signoff sim sim/crossings.toml wake --corner ff_cold_lowvin --samples 0``
+at each load, and the same for startup, with the 2 mA decks' transient
+lengthened to 200 and 160 us and, for the second start-up figure, the load
+resistor replaced by a current sink. No fix in this revision; the
+datasheet's Limits of use states the case.
+
 Power-good hysteresis read through the comparator's delay
 ---------------------------------------------------------
 
